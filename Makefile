@@ -1,0 +1,45 @@
+# una-sram: the macro's jobs. Simulations run through signoff (the project's sign-off tool), which
+# supplies the kit's models, the corner and the leaf blocks; see README.md.
+CONFIG  := signoff/una_sram.toml
+CORNER  ?= tt
+VDD     ?=
+TEMP    ?=
+SAMPLES ?= 40
+PYTHON  ?= python3
+
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: sim butterfly trim column model test pytest signoff decks
+
+## make sim: the whole macro writes a checkerboard and its inverse to every word, reads them back
+## twice, and prints bit errors and access times (CORNER, VDD, TEMP change the point).
+sim:
+	signoff sim $(CONFIG) pattern --corner $(CORNER) $(AT)
+
+## make butterfly: hold and read butterfly curves over mismatch seeds, and doc/butterfly.png.
+butterfly:
+	signoff sim $(CONFIG) butterfly --corner $(CORNER) --samples $(SAMPLES) $(AT)
+	$(PYTHON) -m una plot-butterfly --out doc/butterfly.png build/signoff/una_sram.sim.butterfly/spec/butterfly
+
+## make trim: the code for each process at 27 C and 0.5 V, then held over supply and temperature.
+trim:
+	signoff sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.45,0.55 --at temp=0,70
+
+## make decks: write the generated stimulus files of the benches again (benches/*_gen.inc).
+decks:
+	$(PYTHON) -m una decks benches
+
+column:
+	@echo "make column: not built yet: the column's Magic layout, DRC, LVS and the extracted pattern run come with the next issue (see signoff/pending)" >&2; exit 1
+
+model:
+	@echo "make model: not built yet: the real-number SystemVerilog model and its bench come later (see signoff/pending)" >&2; exit 1
+
+## make test: the Python tests, then the sign-off run; only SIGNOFF PASS is signed off.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
