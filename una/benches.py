@@ -1,0 +1,467 @@
+"""The command benches of una-sram: pattern, access, trim and assist, and the post scripts of the
+plain decks butterfly and standby.
+
+Every bench that writes runs in two steps [R7]:
+  1. the trim search: the reduced deck benches/trim_search.sp at 27 C and 0.5 V for the point's
+     process and mismatch sample (signoff's header with its .temp and vdd retargeted, its seed kept),
+     all 8 codes in one run, the code nearest 87.5 mV picked (una.trim);
+  2. the bench's plain deck (benches/NAME.sp, which includes benches/macro.inc) with that code held,
+     at the point's own supply and temperature, with the stimulus, start state and measures that
+     una.pattern writes for the point (levels are numbers, so they are written per point).
+Each prints its figures as ``name = number`` and trim_code. Anything that voids a run (an ngspice
+error, a measure that found nothing where a figure needs it, a start state that did not take) is an
+UnaError: the CLI prints ``una: error: ...``, exits 2 and prints no figure.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+from pathlib import Path
+from typing import Dict, List, Mapping, Sequence, Tuple
+
+from . import pattern, spice, trim
+from .corner import Paths, Point
+from .errors import UnaError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+TILINGS = [ROOT / "spice" / "una_column.spice", ROOT / "spice" / "una_sram.spice"]
+TRIM_VDD, TRIM_TEMP = 0.5, 27.0
+MAX_STEP = "50n"  # R9: explicit maximum step; the PWL corners are breakpoints
+VIRGND_TARGET_MV = 90.0
+VIRVDD_DROOP_TARGET_MV = 75.0
+SETTLE_BAND_V = 0.010  # both levels within 10 mV of their final values [R3]
+SETTLE_STEP = 25e-9  # sampling grid of the settling measure
+MINUTES = 15.0  # guard against a hung ngspice run (signoff's bench minutes also bound the command)
+
+
+# ---------------------------------------------------------------- decks
+
+def bench_body(name: str, code: int) -> str:
+    """benches/NAME.sp with its default '.param trim_code=4' set to CODE and its includes made absolute."""
+    path = BENCHES / f"{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UnaError(f"cannot read {path}: {error.strerror}") from None
+    if not 0 <= code <= 7:
+        raise UnaError(f"trim code {code} is outside 0..7")
+    text, count = re.subn(r"(?m)^\.param trim_code=\d+[ \t]*$", f".param trim_code={code}", text)
+    if count != 1:
+        raise UnaError(f"{path} needs exactly one line '.param trim_code=N' (found {count})")
+
+    def absolute(match):
+        target = BENCHES / match[2]
+        if not target.is_file():
+            raise UnaError(f"{path}: .include {match[2]}: no such file")
+        return f'{match[1]}"{target}"'
+
+    return re.sub(r"(?mi)^(\.include\s+)\"?([^\s\"]+)\"?\s*$", absolute, text)
+
+
+def save_lines(probe, bits: int = pattern.BITS, words: int = pattern.WORDS, extra: Sequence[str] = ()) -> str:
+    """.save of what the measures read: clk, every dout, every cell's Q and QB, the supply current."""
+    names = ["v(clk)", "i(vvdd)"] + [f"v(dout{b})" for b in range(bits)] + list(extra)
+    names += [f"v({probe(w, b)}.{node})" for w in range(words) for b in range(bits) for node in ("q", "qb")]
+    return "\n".join(".save " + " ".join(names[i:i + 8]) for i in range(0, len(names), 8)) + "\n"
+
+
+def macro_deck(point: Point, paths: Paths, name: str, code: int, ops, state, extra_meas: str = "",
+               extra_save: Sequence[str] = ()) -> str:
+    """The whole-macro deck of bench NAME at the point, with the code held."""
+    probe = pattern.default_probe
+    body = "\n".join([
+        bench_body(name, code),
+        pattern.stimulus(ops, point.vdd),
+        pattern.ic_lines(state, point.vdd, probe),
+        pattern.measure_lines(ops, point.vdd, probe, state=state),
+        extra_meas,
+        save_lines(probe, extra=extra_save),
+        f".tran 10n {pattern.stop_time(ops):.9g} 0 {MAX_STEP}",
+    ])
+    header = spice.read_header(paths.header)
+    return spice.compose(header, paths.netlist, [str(p) for p in TILINGS], body,
+                         f"una-sram {name} bench at {point.corner}: {point.process} {point.vdd:g} V {point.temp:g} C")
+
+
+_OUT: List[str] = []
+
+
+def say(figures: Mapping[str, float]) -> None:
+    """Hold figures until the command has finished: a command that fails prints none."""
+    _OUT.extend(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def note(text: str) -> None:
+    _OUT.append(f"# {text}")
+
+
+def flush() -> int:
+    print("\n".join(_OUT))
+    _OUT.clear()
+    return 0
+
+
+# ---------------------------------------------------------------- trim search [R7]
+
+def search_trim(point: Point, paths: Paths) -> trim.Trim:
+    """The code for the point's process and sample at 27 C and 0.5 V, from the reduced deck."""
+    header = spice.retarget(spice.read_header(paths.header), vdd=TRIM_VDD, temp=TRIM_TEMP)
+    body = (BENCHES / "trim_search.sp").read_text()
+    deck = spice.compose(header, paths.netlist, [str(TILINGS[0])], body,
+                         f"una-sram trim search for {point.corner}: {point.process} at {TRIM_VDD:g} V {TRIM_TEMP:g} C")
+    result = spice.run(deck, paths.folder, "trim_search", minutes=MINUTES)
+    for code in trim.CODES:
+        for word in range(pattern.WORDS):  # every cell of the column starts at 0 [R8]
+            q, qb = result.get(f"q0_w{word}_c{code}"), result.get(f"qb0_w{word}_c{code}")
+            if qb - q < pattern.START_MARGIN * TRIM_VDD:
+                raise UnaError(f"trim search, code {code}: cell {word} did not start at 0 (Q {q:.3g} V, QB {qb:.3g} V)")
+    found = trim.search(lambda: trim.levels_from_values(result.values, "virgnd_c{code}", 1e3))
+    unflipped = sum(result.get(f"qend_c{code}") < TRIM_VDD / 2 for code in trim.CODES)
+    say({"trim_code": found.code, "trim_level_mv": found.level_mv, "trim_step_max_mv": found.steps.largest_mv,
+         "trim_monotonic": float(found.steps.monotonic), "trim_search_unflipped": unflipped})
+    return found
+
+
+# ---------------------------------------------------------------- pattern
+
+def cmd_pattern(argv: Sequence[str]) -> int:
+    """The specification's pattern on the whole macro: bit_errors, read_access_us, write_time_us,
+    avg_power_uw. A time is printed only where every read of 0 and every write of the pattern
+    gave one; otherwise the count of those that did not (bit_errors, write_failures) stands alone."""
+    point, paths = Point.from_env(), Paths.from_env()
+    code = search_trim(point, paths).code
+    ops, state = pattern.checkerboard_ops(), pattern.initial_state()
+    result = spice.run(macro_deck(point, paths, "pattern", code, ops, state), paths.folder, "pattern", minutes=MINUTES)
+    report = pattern.check(ops, state, result.values, point.vdd)
+    figures = report.figures()
+    if any(error.kind in ("no access", "early access") for error in report.errors):
+        figures.pop("read_access_us", None)
+    if report.write_failures:
+        figures.pop("write_time_us", None)
+    say(figures)
+    for error in report.errors + report.write_errors:
+        note(str(error))
+    return flush()
+
+
+# ---------------------------------------------------------------- access
+
+W_ACCESS = 5
+ACCESS_IDLE = 4  # cycles of stopped clock before the first write: the generator starts cold [R3]
+
+
+def access_case():
+    """Start state and cycles of the access bench.
+
+    Column 0 holds 0 in every word; columns 1..15 hold 1 in every word but word 5, which holds 0.
+    Word 5 is written and read: a lone 1 over zeros (first write, cold generator), read back (bit 0
+    reads a 1 against 15 stored zeros, bits 1..15 read 0s against 15 stored ones); all ones over
+    zeros; a lone 0 over ones; all zeros; each read back."""
+    state = [[0] + [0 if w == W_ACCESS else 1 for _ in range(1, pattern.BITS)] for w in range(pattern.WORDS)]
+    ops = [("I",)] * ACCESS_IDLE
+    for data in (0x0001, 0xFFFF, 0xFFFE, 0x0000):
+        ops += [("W", W_ACCESS, data), ("R", W_ACCESS, data)]
+    return ops, state
+
+
+def cmd_access(argv: Sequence[str]) -> int:
+    """read_access_us (worst bit, reads of 0) and write_time_us (worst bit, both directions), and
+    write_time_cold_us, the first write after the stopped clock. An access or a write that did not
+    happen voids the figures (UnaError)."""
+    point, paths = Point.from_env(), Paths.from_env()
+    code = search_trim(point, paths).code
+    ops, state = access_case()
+    result = spice.run(macro_deck(point, paths, "access", code, ops, state), paths.folder, "access", minutes=MINUTES)
+    report = pattern.check(ops, state, result.values, point.vdd)
+    missing = [str(error) for error in report.errors if error.kind != "data"] + [str(error) for error in report.write_errors]
+    if missing:
+        raise UnaError(f"access bench at {point.corner}: {len(missing)} reads or writes did not happen: " + "; ".join(missing[:4]))
+    first = ACCESS_IDLE
+    flips = pattern.flips(ops, state)[first]
+    tclk = result.get(f"tclk_c{first}")
+    cold = max(result.get(f"tflip_c{first}_b{b}") - tclk for b in flips)
+    say({"read_access_us": report.read_access_us, "write_time_us": report.write_time_us,
+         "write_time_cold_us": cold * 1e6, "bit_errors": report.bit_errors})
+    for error in report.errors:
+        note(str(error))
+    return flush()
+
+
+# ---------------------------------------------------------------- trim bench
+
+TRIM_IDLE = 4
+
+
+def trim_case():
+    """An all-0 array; after a stopped clock: a lone 1 over zeros (word 0), 0xFFFF over zeros (word 1:
+    every virGND rail on hd_bias over an all-0 array), a lone 0 over ones and 0x0000 over ones (word 1)."""
+    state = [[0] * pattern.BITS for _ in range(pattern.WORDS)]
+    ops = [("I",)] * TRIM_IDLE + [("W", 0, 0x0001), ("W", 1, 0xFFFF), ("W", 1, 0xFFFE), ("W", 1, 0x0000)]
+    return ops, state
+
+
+def _rail_columns(ops, state):
+    """Per write cycle: (columns writing 1, columns writing 0)."""
+    out = {}
+    for k, op in enumerate(ops):
+        if op[0] == "W":
+            out[k] = ([b for b in range(pattern.BITS) if op[2] >> b & 1], [b for b in range(pattern.BITS) if not op[2] >> b & 1])
+    return out
+
+
+def trim_measures(ops, state, vdd: float) -> Tuple[str, List[float]]:
+    """Rail and settling measures of the trim bench, and the settling sample times."""
+    lines = ["* una trim measures: the rails 100 ns before the write phase ends (after the flip), their peaks"]
+    for k, (ones, zeros) in _rail_columns(ops, state).items():
+        rise, end = pattern.clock_rise(k), pattern.clock_fall(k) - pattern.SAMPLE_BEFORE_FALL
+        for b in ones:
+            lines.append(f".meas tran vgnd_c{k}_b{b} find v(xdut.xcol{b}.virgnd) at={end:.9g}")
+            lines.append(f".meas tran vgpk_c{k}_b{b} max v(xdut.xcol{b}.virgnd) from={rise:.9g} to={end:.9g}")
+        for b in zeros:
+            lines.append(f".meas tran vvdd_c{k}_b{b} find v(xdut.xcol{b}.virvdd) at={end:.9g}")
+    first = TRIM_IDLE
+    start = pattern.cycle_start(first) + pattern.INPUT_DELAY
+    end = pattern.clock_fall(first) - pattern.SAMPLE_BEFORE_FALL
+    times = [start + i * SETTLE_STEP for i in range(int((end - start) / SETTLE_STEP) + 1)]
+    lines.append(f"* settling of both levels in the first write after the stopped clock [R3]")
+    for i, t in enumerate(times):
+        lines.append(f".meas tran hdb_s{i} find v(xdut.hd_bias) at={t:.9g}")
+        lines.append(f".meas tran hdv_s{i} find v(xdut.hd_vdd) at={t:.9g}")
+    td = pattern.clock_rise(first) - pattern.SEARCH_LEAD
+    lines.append(f".meas tran twl_c{first} when v(xdut.wl0)={vdd / 2:.6g} rise=1 td={td:.9g}")
+    return "\n".join(lines) + "\n", times
+
+
+def settle_time(times: List[float], hdb: List[float], hdv: List[float]) -> float:
+    """The first sample time after which both levels stay within 10 mV of their last values."""
+    settled = times[-1]
+    for i in range(len(times) - 1, -1, -1):
+        if abs(hdb[i] - hdb[-1]) > SETTLE_BAND_V or abs(hdv[i] - hdv[-1]) > SETTLE_BAND_V:
+            break
+        settled = times[i]
+    return settled
+
+
+def farthest(values: List[float], target: float) -> float:
+    return max(values, key=lambda value: abs(value - target))
+
+
+def _trim_run(point: Point, paths: Paths, code: int, name: str):
+    ops, state = trim_case()
+    meas, times = trim_measures(ops, state, point.vdd)
+    extra_save = ["v(xdut.hd_bias)", "v(xdut.hd_vdd)", "v(xdut.wl0)"] + [f"v(xdut.xcol{b}.{rail})" for b in range(pattern.BITS) for rail in ("virgnd", "virvdd")]
+    result = spice.run(macro_deck(point, paths, "trim", code, ops, state, meas, extra_save), paths.folder, name, minutes=MINUTES)
+    report = pattern.check(ops, state, result.values, point.vdd)
+    rails = _rail_columns(ops, state)
+    vgnd = [result.get(f"vgnd_c{k}_b{b}") * 1e3 for k, (ones, _) in rails.items() for b in ones]
+    vgpk = [result.get(f"vgpk_c{k}_b{b}") * 1e3 for k, (ones, _) in rails.items() for b in ones]
+    droop = [(point.vdd - result.get(f"vvdd_c{k}_b{b}")) * 1e3 for k, (_, zeros) in rails.items() for b in zeros]
+    hdb = [result.get(f"hdb_s{i}") for i in range(len(times))]
+    hdv = [result.get(f"hdv_s{i}") for i in range(len(times))]
+    settled = settle_time(times, hdb, hdv)
+    return report, vgnd, vgpk, droop, settled - times[0], result.get(f"twl_c{TRIM_IDLE}") - settled
+
+
+def cmd_trim(argv: Sequence[str]) -> int:
+    """virgnd_mv (held code, after the flip, the written column farthest from 90 mV), its spread,
+    virgnd_peak_mv, virvdd_droop_mv (farthest from 75 mV), virgnd_untrimmed_mv (code 4), settle_us
+    (wr_en 50% to both levels within 10 mV) and settle_margin_us (to WL 50%), write_failures."""
+    point, paths = Point.from_env(), Paths.from_env()
+    code = search_trim(point, paths).code
+    report, vgnd, vgpk, droop, settle, margin = _trim_run(point, paths, code, "trim")
+    untrimmed = _trim_run(point, paths, 4, "trim_code4")[1]
+    say({"virgnd_mv": farthest(vgnd, VIRGND_TARGET_MV), "virgnd_min_mv": min(vgnd), "virgnd_max_mv": max(vgnd),
+         "virgnd_peak_mv": max(vgpk), "virvdd_droop_mv": farthest(droop, VIRVDD_DROOP_TARGET_MV),
+         "virvdd_droop_min_mv": min(droop), "virvdd_droop_max_mv": max(droop),
+         "virgnd_untrimmed_mv": farthest(untrimmed, VIRGND_TARGET_MV),
+         "settle_us": settle * 1e6, "settle_margin_us": margin * 1e6,
+         "write_failures": report.write_failures, "bit_errors": report.bit_errors})
+    for error in report.write_errors:
+        note(str(error))
+    return flush()
+
+
+# ---------------------------------------------------------------- assist
+
+ASSIST_WORD = 5
+ASSIST_IDLE = 2
+
+
+def cmd_assist(argv: Sequence[str]) -> int:
+    """write_speedup: the write of 0 held against assisted, on two columns that share una_predec
+    and differ only in their assist levels (one on una_hdbias, one with hd_bias on vss and hd_vdd on
+    vdd: the rails held). The held write of 1 is a read and does not complete in the phase: it is
+    printed as a bound (write1_held_flipped = 0, write1_speedup_bound = phase / assisted time)."""
+    point, paths = Point.from_env(), Paths.from_env()
+    code = search_trim(point, paths).code
+    ops = [("I",)] * ASSIST_IDLE + [("W", ASSIST_WORD, 0x0000), ("W", ASSIST_WORD, 0x0001)]
+    state = [[1 if w == ASSIST_WORD else 0] + [0] * (pattern.BITS - 1) for w in range(pattern.WORDS)]
+    vdd = point.vdd
+    lines = [bench_body("assist", code), _assist_stimulus(ops, vdd)]
+    for w in range(pattern.WORDS):
+        for column in ("xa", "xh"):
+            q = vdd if state[w][0] else 0.0
+            lines.append(f".ic v({column}.xcell{w}.q)={q:.6g} v({column}.xcell{w}.qb)={vdd - q:.6g}")
+            lines.append(f".meas tran q0_{column}_w{w} find v({column}.xcell{w}.q) at={pattern.START_SAMPLE:.9g}")
+            lines.append(f".meas tran qb0_{column}_w{w} find v({column}.xcell{w}.qb) at={pattern.START_SAMPLE:.9g}")
+    for k, edge in ((ASSIST_IDLE, "fall"), (ASSIST_IDLE + 1, "rise")):
+        td = pattern.clock_rise(k) - pattern.SEARCH_LEAD
+        lines.append(f".meas tran tclk_c{k} when v(clk)={vdd / 2:.6g} rise=1 td={td:.9g}")
+        for column in ("xa", "xh"):
+            cell = f"{column}.xcell{ASSIST_WORD}"
+            lines.append(f".meas tran tflip_{column}_c{k} when v({cell}.q)=v({cell}.qb) {edge}=1 td={td:.9g}")
+        lines.append(f".meas tran qend_xh_c{k} find v(xh.xcell{ASSIST_WORD}.q) at={pattern.clock_fall(k) - pattern.SAMPLE_BEFORE_FALL:.9g}")
+    lines.append(f".tran 10n {pattern.stop_time(ops):.9g} 0 {MAX_STEP}")
+    header = spice.read_header(paths.header)
+    deck = spice.compose(header, paths.netlist, [str(TILINGS[0])], "\n".join(lines),
+                         f"una-sram assist bench at {point.corner}: {point.process} {vdd:g} V {point.temp:g} C")
+    result = spice.run(deck, paths.folder, "assist", minutes=MINUTES)
+    for w in range(pattern.WORDS):
+        for column in ("xa", "xh"):
+            q, qb = result.get(f"q0_{column}_w{w}"), result.get(f"qb0_{column}_w{w}")
+            if abs(q - qb) < pattern.START_MARGIN * vdd or (q > qb) != bool(state[w][0]):
+                raise UnaError(f"assist bench: cell {column} word {w} did not start in its state (Q {q:.3g} V, QB {qb:.3g} V)")
+    k0, k1 = ASSIST_IDLE, ASSIST_IDLE + 1
+    assisted0 = result.get(f"tflip_xa_c{k0}") - result.get(f"tclk_c{k0}")
+    held0 = result.get(f"tflip_xh_c{k0}") - result.get(f"tclk_c{k0}")
+    assisted1 = result.get(f"tflip_xa_c{k1}") - result.get(f"tclk_c{k1}")
+    if min(assisted0, held0, assisted1) <= 0 or max(assisted0, held0, assisted1) > pattern.PERIOD / 2:
+        raise UnaError("assist bench: a write crossed outside its access phase")
+    held1 = "tflip_xh_c%d" % k1 in result.values and result.values["tflip_xh_c%d" % k1] - result.get(f"tclk_c{k1}") < pattern.PERIOD / 2
+    say({"write_speedup": held0 / assisted0, "write0_assisted_us": assisted0 * 1e6, "write0_held_us": held0 * 1e6,
+         "write1_assisted_us": assisted1 * 1e6, "write1_held_flipped": float(bool(held1)),
+         "write1_speedup_bound": (pattern.PERIOD / 2) / assisted1})
+    return flush()
+
+
+def _assist_stimulus(ops, vdd: float) -> str:
+    """The pattern's stimulus reduced to the pins of the assist deck (clk, wr_en, a0..a3, din0)."""
+    text = pattern.stimulus(ops, vdd)
+    keep = re.compile(r"^[vr](clk|wr_en|a[0-3]|din0)\b")
+    out, keeping = [], False
+    for line in text.split("\n"):
+        if line.startswith("+"):
+            if keeping:
+                out.append(line)
+            continue
+        keeping = line.startswith("*") or bool(keep.match(line))
+        if keeping:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- post scripts of plain decks
+
+def _check_pairs(values: Mapping[str, float], pairs: List[Tuple[str, str, int]], vdd: float, what: str) -> None:
+    bad = []
+    for q_name, qb_name, bit in pairs:
+        if q_name not in values or qb_name not in values:
+            raise UnaError(f"{what}: measure {q_name if q_name not in values else qb_name} found nothing")
+        q, qb = values[q_name], values[qb_name]
+        if (q - qb if bit else qb - q) < pattern.START_MARGIN * vdd:
+            bad.append(f"{q_name} (Q {q:.3g} V, QB {qb:.3g} V)")
+    if bad:
+        raise UnaError(f"{what}: {len(bad)} cells not in their state, first {', '.join(bad[:3])}")
+
+
+def _run_log(folder: str) -> spice.Result:
+    path = os.path.join(folder, "run.log")
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise UnaError(f"cannot read {path}: {error.strerror}") from None
+    return spice.parse_log(text)
+
+
+def cmd_butterfly_post(argv: Sequence[str]) -> int:
+    """Post script of benches/butterfly.sp, run in its folder: the start check of its whole cell,
+    then hold_snm_mv, read_snm_mv and droop_hold_snm_mv (the lower of the two write-phase rails)."""
+    from .snm import butterfly, read_table
+
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = Point.from_env().vdd
+    values = _run_log(folder).values
+    _check_pairs(values, [("q_start", "qb_start", 0), ("q_end", "qb_end", 0)], vdd, "butterfly start and hold check")
+
+    def snm(name: str) -> float:
+        table, _ = read_table(os.path.join(folder, name))
+        if table.shape[1] != 4:
+            raise UnaError(f"{name}: {table.shape[1]} columns, expected x qa x qb")
+        return butterfly(table[:, 0], table[:, 1], table[:, 2], table[:, 3]).snm * 1e3
+
+    say({"hold_snm_mv": snm("hold.dat"), "read_snm_mv": snm("read.dat"),
+         "droop_hold_snm_mv": min(snm("droop0.dat"), snm("droop1.dat"))})
+    return flush()
+
+
+STANDBY_DATA = {"a0": lambda w, b: 0, "a1": lambda w, b: 1, "cb": lambda w, b: (w + b) % 2}
+
+
+def cmd_standby_post(argv: Sequence[str]) -> int:
+    """Post script of benches/standby.sp: every cell of the three macros started in its state and
+    still holds it at the end of the standby window [R8]; prints standby_flips (0)."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = Point.from_env().vdd
+    values = _run_log(folder).values
+    for when in ("s", "e"):
+        pairs = [(f"{m}{when}q_w{w}_b{b}", f"{m}{when}qb_w{w}_b{b}", data(w, b))
+                 for m, data in STANDBY_DATA.items() for w in range(pattern.WORDS) for b in range(pattern.BITS)]
+        _check_pairs(values, pairs, vdd, "standby " + ("start" if when == "s" else "end of window"))
+    say({"standby_flips": 0})
+    return flush()
+
+
+def write_standby_deck(path: Path) -> None:
+    """benches/standby.sp, generated: three macros (all 0, all 1, checkerboard) in standby."""
+    dins = " ".join(f"din{b}" for b in range(pattern.BITS))
+    lines = ["* una-sram standby bench: supply current with the clock stopped low and wr_en low, the worst of",
+             "* all-0, all-1 and checkerboard data [R8] (three whole macros, each on its own supply), taken as",
+             "* the average over the late window 40..60 us of a transient. Each cell is set by .ic and checked at",
+             "* the start and at the end (post script: python3 -m una standby-post).",
+             "* GENERATED by `python3 -m una decks benches` (una/benches.py, write_standby_deck): do not edit.",
+             "vclk clk 0 0", "vwr wr_en 0 0", "va a0 0 0", "vdin din0 0 0", "vtr trim0 0 0", "vtr2 trim2 0 {vdd}"]
+    for m in STANDBY_DATA:
+        douts = " ".join(f"{m}_dout{b}" for b in range(pattern.BITS))
+        lines.append(f"vvdd_{m} vdd_{m} 0 {{vdd}}")
+        lines.append(f"x{m} clk wr_en a0 a0 a0 a0 " + " ".join(["din0"] * pattern.BITS) + f" trim0 trim0 trim2 {douts} vdd_{m} 0 una_sram")
+        lines += [f"c{m}_dout{b} {m}_dout{b} 0 20f" for b in range(pattern.BITS)]
+    for m, data in STANDBY_DATA.items():
+        for w in range(pattern.WORDS):
+            for b in range(pattern.BITS):
+                q = "{vdd}" if data(w, b) else "0"
+                qb = "0" if data(w, b) else "{vdd}"
+                lines.append(f".ic v(x{m}.xcol{b}.xcell{w}.q)={q} v(x{m}.xcol{b}.xcell{w}.qb)={qb}")
+    for m in STANDBY_DATA:
+        for when, t in (("s", "10n"), ("e", "60u")):
+            for w in range(pattern.WORDS):
+                for b in range(pattern.BITS):
+                    cell = f"x{m}.xcol{b}.xcell{w}"
+                    lines.append(f".meas tran {m}{when}q_w{w}_b{b} find v({cell}.q) at={t}")
+                    lines.append(f".meas tran {m}{when}qb_w{w}_b{b} find v({cell}.qb) at={t}")
+    for m in STANDBY_DATA:
+        lines.append(f".meas tran i_{m} avg i(vvdd_{m}) from=40u to=60u")
+        lines.append(f".meas tran idd_{m}_ua param='-i_{m}*1e6'")
+    lines.append(".meas tran idd_ua param='max(max(idd_a0_ua, idd_a1_ua), idd_cb_ua)'")
+    lines.append(".tran 10n 60u 0 " + MAX_STEP)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cmd_decks(argv: Sequence[str]) -> int:
+    """Write the generated plain decks (benches/standby.sp) into the folder given (default benches/)."""
+    folder = Path(argv[0]) if argv else BENCHES
+    write_standby_deck(folder / "standby.sp")
+    return 0
+
+
+COMMANDS = {
+    "pattern": (cmd_pattern, "command bench: the specification's pattern on the whole macro"),
+    "access": (cmd_access, "command bench: read access and write time, worst bit"),
+    "trim": (cmd_trim, "command bench: virGND, virVDD droop and settling with the held code"),
+    "assist": (cmd_assist, "command bench: assisted write against rails held"),
+    "butterfly-post": (cmd_butterfly_post, "post script of the butterfly deck: SNM figures"),
+    "standby-post": (cmd_standby_post, "post script of the standby deck: start and end state"),
+    "decks": (cmd_decks, "write the generated plain decks (benches/standby.sp)"),
+}
