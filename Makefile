@@ -42,4 +42,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
 	signoff run $(CONFIG)

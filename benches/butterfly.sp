@@ -8,6 +8,11 @@
 * droop: the unselected cells of a writing column [R4]: on virvdd = hd_vdd with BL = 0 (column writing
 *        0), and on virgnd = hd_bias with BL = vdd (column writing 1); the levels come from una_hdbias
 *        itself at the untrimmed code 4 (this plain deck cannot know the held code).
+* write: static write margin (issue 4, case 2): the write-phase butterfly of the written cell, TG open
+*        (WL = vdd, WLN = 0), on the real write-phase rails: writing 1, BL = vdd with virgnd = hd_bias;
+*        writing 0, BL = 0 with virvdd = hd_vdd. A write that holds statically leaves one lobe only;
+*        write_margin_mv is how far the old state's lobe is from existing (minus that lobe), the lower
+*        of the two directions: positive when both writes succeed statically.
 * A whole una_bitcell (xhold) is set by .ic and checked at the start (|Q - QB| >= 0.9 vdd) [R8].
 vvdd vdd 0 {vdd}
 vin in 0 0
@@ -23,6 +28,11 @@ xa0 in qa0 bl0 0 vdd hd_vdd 0 vdd 0 una_bitcell_q
 xb0 in qb0 hd_vdd 0 vdd 0 una_bitcell_qb
 xa1 in qa1 vdd 0 vdd vdd hd_bias vdd 0 una_bitcell_q
 xb1 in qb1 vdd hd_bias vdd 0 una_bitcell_qb
+* The written cell in the write phase: writing 1 (xw1a/xw1b) and writing 0 (xw0a/xw0b).
+xw1a in qw1 vdd vdd 0 vdd hd_bias vdd 0 una_bitcell_q
+xw1b in qw1b vdd hd_bias vdd 0 una_bitcell_qb
+xw0a in qw0 bl0 vdd 0 hd_vdd 0 vdd 0 una_bitcell_q
+xw0b in qw0b hd_vdd 0 vdd 0 una_bitcell_qb
 * The start check on a whole cell in hold.
 xhold vdd 0 vdd vdd 0 vdd 0 una_bitcell
 .ic v(xhold.q)=0 v(xhold.qb)={vdd}
@@ -41,6 +51,8 @@ dc vin 0 $&vddc 1m
 wrdata hold.dat v(qa) v(qb)
 wrdata droop0.dat v(qa0) v(qb0)
 wrdata droop1.dat v(qa1) v(qb1)
+wrdata write1.dat v(qw1) v(qw1b)
+wrdata write0.dat v(qw0) v(qw0b)
 alter vwl dc=$&vddc
 dc vin 0 $&vddc 1m
 wrdata read.dat v(qa) v(qb)

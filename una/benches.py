@@ -130,7 +130,9 @@ def search_trim(point: Point, paths: Paths) -> trim.Trim:
 def cmd_pattern(argv: Sequence[str]) -> int:
     """The specification's pattern on the whole macro: bit_errors, read_access_us, write_time_us,
     avg_power_uw. A time is printed only where every read of 0 and every write of the pattern
-    gave one; otherwise the count of those that did not (bit_errors, write_failures) stands alone."""
+    gave one; otherwise the count of those that did not (bit_errors, write_failures) stands alone.
+    bit_errors also counts the reads of the two column cases (issue 4, case 3), run as two short
+    decks with their own start state; column_case_errors says how many of them there were."""
     point, paths = Point.from_env(), Paths.from_env()
     code = search_trim(point, paths).code
     ops, state = pattern.checkerboard_ops(), pattern.initial_state()
@@ -141,10 +143,36 @@ def cmd_pattern(argv: Sequence[str]) -> int:
         figures.pop("read_access_us", None)
     if report.write_failures:
         figures.pop("write_time_us", None)
+    errors = report.errors + report.write_errors
+    column_errors = 0
+    for tag, case_state in column_cases():
+        case_ops = [("I",), ("R", COLUMN_CASE_WORD, word_of(case_state, COLUMN_CASE_WORD))]
+        case = spice.run(macro_deck(point, paths, "pattern", code, case_ops, case_state), paths.folder, f"pattern_{tag}", minutes=MINUTES)
+        case_report = pattern.check(case_ops, case_state, case.values, point.vdd)
+        column_errors += case_report.bit_errors
+        errors += [f"column case {tag}: {error}" for error in case_report.errors]
+    figures["bit_errors"] = report.bit_errors + column_errors
+    figures["column_case_errors"] = column_errors
     say(figures)
-    for error in report.errors + report.write_errors:
+    for error in errors:
         note(str(error))
     return flush()
+
+
+COLUMN_CASE_WORD = 5
+
+
+def column_cases():
+    """Issue 4, case 3: a read of 1 against 15 stored zeros in its column, and of 0 against 15 ones.
+    State a: column 0 holds 0 but in word 5; columns 1..15 hold 1 but in word 5 (read 0x0001).
+    State b: its inverse (read 0xFFFE). Each is one idle cycle and one read of word 5."""
+    a = [[(1 if w == COLUMN_CASE_WORD else 0) if b == 0 else (0 if w == COLUMN_CASE_WORD else 1)
+          for b in range(pattern.BITS)] for w in range(pattern.WORDS)]
+    return [("column_a", a), ("column_b", [[1 - bit for bit in row] for row in a])]
+
+
+def word_of(state, word: int) -> int:
+    return sum(bit << b for b, bit in enumerate(state[word]))
 
 
 # ---------------------------------------------------------------- access
@@ -386,14 +414,20 @@ def cmd_butterfly_post(argv: Sequence[str]) -> int:
     values = _run_log(folder).values
     _check_pairs(values, [("q_start", "qb_start", 0), ("q_end", "qb_end", 0)], vdd, "butterfly start and hold check")
 
-    def snm(name: str) -> float:
+    def lobes(name: str):
         table, _ = read_table(os.path.join(folder, name))
         if table.shape[1] != 4:
             raise UnaError(f"{name}: {table.shape[1]} columns, expected x qa x qb")
-        return butterfly(table[:, 0], table[:, 1], table[:, 2], table[:, 3]).snm * 1e3
+        return butterfly(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
 
+    def snm(name: str) -> float:
+        return lobes(name).snm * 1e3
+
+    # Writing 1 must remove the lobe of the old state Q = 0 (lobe2), writing 0 that of Q = 1 (lobe1).
+    margin1, margin0 = -lobes("write1.dat").lobe2 * 1e3, -lobes("write0.dat").lobe1 * 1e3
     say({"hold_snm_mv": snm("hold.dat"), "read_snm_mv": snm("read.dat"),
-         "droop_hold_snm_mv": min(snm("droop0.dat"), snm("droop1.dat"))})
+         "droop_hold_snm_mv": min(snm("droop0.dat"), snm("droop1.dat")),
+         "write1_margin_mv": margin1, "write0_margin_mv": margin0, "write_margin_mv": min(margin1, margin0)})
     return flush()
 
 

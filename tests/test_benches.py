@@ -1,0 +1,107 @@
+"""The command benches' own logic (una/benches.py), without ngspice: the cases they simulate,
+the decks they compose, and the figures they take from measured values."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from una import benches, pattern
+from una.errors import UnaError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_access_case_holds_the_review_cases():
+    ops, state = benches.access_case()
+    writes = [op for op in ops if op[0] == "W"]
+    # R1: a lone 1 over zeros first, all ones over zeros, a lone 0 over ones.
+    assert [op[2] for op in writes] == [0x0001, 0xFFFF, 0xFFFE, 0x0000]
+    assert all(op == ("I",) for op in ops[:benches.ACCESS_IDLE])  # R3: a stopped clock first
+    word = benches.W_ACCESS
+    assert benches.word_of(state, word) == 0
+    # issue 4, case 3: bit 0 reads a 1 against 15 zeros, bits 1..15 read 0 against 15 ones
+    assert sum(state[w][0] for w in range(16)) == 0
+    assert all(sum(state[w][b] for w in range(16)) == 15 for b in range(1, 16))
+    reads = pattern.expected_reads(ops, state)
+    assert reads[benches.ACCESS_IDLE + 1] == [1] + [0] * 15
+
+
+def test_trim_case_writes_all_ones_over_an_all_zero_array():
+    ops, state = benches.trim_case()
+    assert all(bit == 0 for row in state for bit in row)
+    assert ("W", 1, 0xFFFF) in ops and ("W", 1, 0xFFFE) in ops and ("W", 1, 0x0000) in ops
+    ones, zeros = benches._rail_columns(ops, state)[benches.TRIM_IDLE + 1]
+    assert ones == list(range(16)) and zeros == []
+
+
+def test_column_cases_are_inverse_and_extreme():
+    (ta, a), (tb, b) = benches.column_cases()
+    assert benches.word_of(a, 5) == 0x0001 and benches.word_of(b, 5) == 0xFFFE
+    for col in range(16):
+        ones = sum(a[w][col] for w in range(16))
+        assert ones in (1, 15)
+        assert sum(b[w][col] for w in range(16)) == 16 - ones
+
+
+def test_settle_time_is_the_last_entry_into_the_band():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    hdb = [0.0, 0.05, 0.095, 0.085, 0.09]
+    hdv = [0.5, 0.43, 0.425, 0.425, 0.425]
+    assert benches.settle_time(times, hdb, hdv) == 2.0
+    # a level that leaves the band late moves the settling time
+    hdb_late = [0.0, 0.09, 0.09, 0.07, 0.09]
+    assert benches.settle_time(times, hdb_late, hdv) == 4.0
+
+
+def test_farthest_from_target():
+    assert benches.farthest([80.0, 95.0, 88.0], 90.0) == 80.0
+    assert benches.farthest([60.0, 100.0], 75.0) == 100.0
+
+
+def test_bench_body_holds_the_code_and_absolute_includes():
+    body = benches.bench_body("pattern", 6)
+    assert ".param trim_code=6" in body and ".param trim_code=4" not in body
+    assert f'.include "{ROOT / "benches" / "macro.inc"}"' in body
+    with pytest.raises(UnaError):
+        benches.bench_body("pattern", 8)
+    with pytest.raises(UnaError):
+        benches.bench_body("no_such_bench", 4)
+
+
+def test_committed_standby_deck_is_the_generated_one(tmp_path):
+    benches.write_standby_deck(tmp_path / "standby.sp")
+    assert (tmp_path / "standby.sp").read_text() == (ROOT / "benches" / "standby.sp").read_text()
+
+
+def test_standby_deck_sets_and_checks_every_cell_of_three_macros():
+    text = (ROOT / "benches" / "standby.sp").read_text()
+    assert text.count(".ic v(") == 3 * 256
+    assert text.count(".meas tran ") == 3 * 256 * 2 * 2 + 3 * 2 + 1
+    assert "GENERATED" in text.split("\n")[4]
+
+
+def _write_log(folder, lines):
+    Path(folder, "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_standby_post_fails_on_a_flipped_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.55")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    lines = []
+    for m, data in benches.STANDBY_DATA.items():
+        for when in "se":
+            for w in range(16):
+                for b in range(16):
+                    bit = data(w, b)
+                    if (m, when, w, b) == ("cb", "e", 3, 4):
+                        bit = 1 - bit  # this cell lost its data in the window
+                    lines.append(f"{m}{when}q_w{w}_b{b} = {0.55 * bit:g}")
+                    lines.append(f"{m}{when}qb_w{w}_b{b} = {0.55 * (1 - bit):g}")
+    _write_log(tmp_path, lines)
+    with pytest.raises(UnaError, match="end of window"):
+        benches.cmd_standby_post([str(tmp_path)])
+    assert capsys.readouterr().out == ""

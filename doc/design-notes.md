@@ -1,0 +1,92 @@
+# una-sram design notes
+
+Each design failure met so far, with its cause and its fix (or why it is still open). Newest last
+within each block. Figures name the run that made them; scratch runs were plain ngspice 45 decks
+with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
+
+## The kit's devices at 0.45..0.55 V (device sweeps, W = 0.42 um)
+
+- **pfet_01v8_lvt at L = 0.35 um is a leaky low-Vt bin.** Off current at 0.55 V: 99 nA at ff 70 C and
+  231 nA at fs 70 C, against 7.2 / 23 nA at L = 0.5 and 1.9 / 6.8 nA at L = 0.7. At fs 0 C its off
+  current (30 nA) exceeds an lvt NMOS's on current (11 nA), so static gates built with it fail. Fix:
+  no lvt PMOS at L = 0.35 um anywhere; L >= 0.5 where speed counts, 0.7 where it is off in standby.
+- **nfet_01v8_lvt is weakest at L = 0.15 um** (halo implant: 0.76 nA at ss 0 C against 20 nA at
+  L = 0.5). Fix: NMOS at L = 0.5 um where drive counts.
+- **The P/N strength ratio moves by about 3,500x between sf 0 C and fs 0 C** (L = 0.7: PMOS 1.5 nA
+  against NMOS 138 nA at sf 0 C; 535 nA against 14 nA at fs 0 C). Every trip point, write fight and
+  gate delay that pits a PMOS against an NMOS moves with it; this is the root of most corner misses
+  below. Open: the next issue closes the corners.
+
+## Bitcell (spice/una_bitcell.spice)
+
+- **First sizing (PD 0.84/0.5, PU 0.42/1.0, AN 0.42/0.7, AP 0.84/0.7): read SNM 52 mV at sf 0 C 0.45 V**
+  (no mismatch; 128 mV at tt). Cause: at sf the weak PMOS puts the QB inverter's trip point low, and
+  the read lifts Q through AN. Fix (first cut): PD 1.26/0.5 and AN 0.42/1.0 (PD/AN about 3 in W/L),
+  PU L = 0.7: 62 mV at sf 0 C, 137 mV at tt (scratch butterfly sweeps). Still short of the 40 mV
+  minimum over 40 seeds at sf: open, pending.
+- **AP 0.84/0.5 wrote fast but leaked**: 14 nA a cell at ff 70 C, 4 uA for an all-0 array against
+  the 3 uA standby limit. Fix: AP 0.84/0.7 (3.8 nA).
+- **Write of 1 at sf 0 C 0.45 V does not complete** (scratch write test, ideal 90 mV virGND): the TG
+  PMOS (1.5 nA at L = 0.7) cannot beat PD even with the assist, and AN alone only lifts Q to about
+  virGND + Vt ln(AN/PD). Write of 0 at sf 0 C takes 3.2 us: QB rises through the drooped PU of a
+  PMOS-starved corner. Open: both need a cell whose write does not rest on the PMOS at sf.
+
+## Bitline periphery (una_colpre, una_wdrv)
+
+- **BL leakage at fs 70 C.** 15 off TG PMOS (AP) leak about 10 nA each into or out of BL, more than
+  one cell's read current there (about 30..50 nA through AN and PD). Reads at fs 70 C are at risk
+  with any keeper. Open; issue 4, case 3 is a bench case for it.
+
+## Predecoder (spice/una_predec.spice)
+
+- **A NAND3-per-row decoder with inverter WL drivers (an 8-gate chain) gave 1.95 us clk to WL at
+  ss 0 C 0.45 V, and no WL at sf.** Cause: a loaded lvt gate costs 150..600 ns at ss 0 C 0.45 V with
+  slow ramps, and the WLN NAND2s put about 80 fF on wph. Fix: WLN is an inverter of WL returning to
+  wph_b, wph a single NOR, and the WL drivers take their PMOS supply from the clocked phase rail
+  (the row NAND3 becomes static NAND2 decode plus a clocked supply): 0.086 us at tt, 0.74 us (read)
+  and 1.10 us (write) at ss 0 C 0.45 V, against a 0.5 us budget. Open.
+- **pre_b as the supply of ck, wph and the WL rail was slower still** (a PMOS sourced below vdd, its
+  n-well on vdd, loses drive exponentially). Fix: every PMOS that drives a large rising node sources
+  from vdd; only the WL driver sits on the clocked rail.
+- **A wider wph stack (12/12 um) loaded the clock node** and made ss slower. Reverted to 8/8.
+- **At sf 0 C the WL opens after clk has fallen**; at fs 0 C the WL opens 82 ns before wph_b falls.
+  Open (next issue): the WL phase should wait on the inverse of wph_b.
+
+## hd_bias generator (spice/una_hdbias.spice)
+
+- **No resistor-free constant-IC loop works at this supply.** lvt NMOS reaches IC = 1 only at Vgs
+  0.54..0.62 V, above vdd; an Oguey-type loop ran 8 nA at ss 0 C and 1 uA at ff 70 C. The first cut
+  biases from lvt NMOS unit sinks gated by the enable (about 4x from tt to ff 70 C): review R5's
+  self-biased bias is still open.
+- **Unit sinks of 0.42 x 2 um drew about 100 nA and starved the PMOS mirror** (hd_bias went to
+  2.9 V). Fix: three-stack 0.42 x 4 um units; the trim moved from the lower leg to the copy's units
+  (higher code adds units and raises the level).
+- **Output sink gate slewed at 0.1 V/us** with I_b = I_ref = 20 nA; a 1 uA load drove hd_bias to
+  270 mV..1.5 V. Fix: I_b = 4 I_ref, d held at vdd while off.
+- **hd_vdd source at L = 0.35 um held hd_vdd within 28 mV of vdd at ff 70 C.** Fix: L = 0.5.
+- **Trim step 4.2 mV with 8 base units.** Fix: 12 base units, 2.9 mV at tt.
+- **In the whole macro the generator never started** (access bench at tt 0 C 0.45 V: hd_bias 0 V,
+  hd_vdd at vdd, every write of 0 failed). Cause: its enable load is about 1.3 pF (kick capacitors
+  and some forty long unit-sink gates), and the predecoder's gen_en driver was sized for 20 fF: the
+  block bench had driven gen_en from an ideal source. Fix: local two-stage enable buffers inside
+  una_hdbias; the access bench then wrote and read with 0 errors.
+- Open (block bench figures, code 4): hd_bias 221 mV at ss 0 C 0.45 V, 8 mV at fs 70 C 0.45 V; trim
+  not monotonic at ff and fs; hd_vdd collapses at sf 0 C; settling 1.30 us at tt (budget 1.2 us).
+  Replica sizes still copy the first cell sizing (PD 0.84/0.5, PU 0.42/1.0).
+
+## Benches and tools
+
+- **.ic on a wrong node is only a warning in ngspice** (`IC on non-existent node ..., ignored`), so a
+  cell can start unset. Fix: una/spice.py treats that line as an error; every bench also checks
+  |Q - QB| at the start [R8].
+- **ngspice exits 0 after failed measures, `no such vector` and `Undefined parameter`.** Fix: runs are
+  judged by their log (una/spice.py), never by the exit code.
+- **`.meas` does not take v(a,b)** (no such vector). Fix: `when v(q)=v(qb)`.
+- **An avg window that ends after the run is clipped without a word.** Fix: the run lasts to
+  una.pattern.stop_time().
+- **A deck with .tran and `run` in its control block simulates twice** (twice the R9 cost). Fix: the
+  analysis only once.
+- **Whole-macro transients are slow**: 16 columns with ideal controls took 5.3 min for 320 us at a
+  40 ns maximum step (9,900 time points, 55 s of subcircuit expansion). `.option bypass=1` cut the
+  Newton iterations from 7,686 to 4,722 on a 60 us run with the same write and read times to 0.2 ns
+  (column test at tt); it is set for every run in signoff/una_sram.toml.
