@@ -2,7 +2,7 @@
 * same cell with its rails held. Two columns share una_predec and din0: xa takes its assist levels
 * from una_hdbias (the held trim code), xh has hd_bias on vss and hd_vdd on vdd, so its rail switches
 * keep virGND and virVDD on the supplies: the same cell, rails held. python3 -m una assist writes
-* the stimulus (a 0, then a 1, into word 5 after a stopped clock), the start state and the measures,
+* the stimulus (a 0 into word 5, then a 1 into word 6, after a stopped clock), the start state and the measures,
 * and prints write_speedup (write of 0, held / assisted); the held write of 1 is a read and does not
 * complete, so it is printed as a bound.
 .param trim_code=4

@@ -9,7 +9,8 @@ hdbias bench: una_hdbias levels over the 8 trim codes, settling from a cold star
 * Figures: hd_bias_code0_mv .. hd_bias_code7_mv (mean of 4.8..5.0 us), hd_vdd_droop_mv (vdd - hd_vdd,
 * same window, code 4), settle_us (gen_en 50% to the last exit of both levels from +/-10 mV of their
 * final values, worst of the 8 codes), idd_on_ua (4.8..5.0 us, code 4), idd_off_ua (0.5..0.95 us, code 4),
-* step_max_mv (largest |step| between adjacent codes), monotonic (1 when every step is positive).
+* step_max_mv (largest |step| between adjacent codes), monotonic (1 when every step is positive);
+* hd_bias_code4_0u2_mv and hd_vdd_droop_0u2_mv: the same levels at code 4 with 0.2 uA loads.
 * A measure that finds nothing prints ERROR and the deck exits 1; no figure is reused.
 
 .param code=4
@@ -138,6 +139,35 @@ foreach c 1 2 3 4 5 6 7
 end
 if bad = 0
   echo settle_us = $&settle
+end
+* Light-load case, code 4: 0.2 uA sunk into hd_bias and drawn from hd_vdd (the cells' leakage at the
+* cold corners is in the nA range; 1.5 uA is the ff 70 C 0.55 V case).
+alterparam code=4
+alterparam iload=0.2u
+reset
+tran 2n 5u 0 10n
+let dr = v(vdd) - v(hd_vdd)
+let hbl = -1
+meas tran hbl avg v(hd_bias) from=4.8u to=5u
+let drl = -1
+meas tran drl avg dr from=4.8u to=5u
+let badl = 0
+if hbl < 0
+  echo ERROR: hd_bias final level not measured, light load
+  let badl = 1
+end
+if drl < 0
+  echo ERROR: hd_vdd final droop not measured, light load
+  let badl = 1
+end
+let hblm = hbl * 1000
+let drlm = drl * 1000
+echo hd_bias_code4_0u2_mv = $&hblm
+echo hd_vdd_droop_0u2_mv = $&drlm
+set bl = "$&badl"
+setplot const
+if $bl > 0
+  let bad = 1
 end
 echo step_max_mv = $&stepmax
 echo monotonic = $&mono

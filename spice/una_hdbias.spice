@@ -1,4 +1,4 @@
-* una_hdbias: the write-assist levels of una-sram (first cut).
+* una_hdbias: the write-assist levels of una-sram (second cut: cell resized, trim gate leak fixed).
 *
 * hd_bias (about 90 mV, trimmed) and hd_vdd (vdd - about 75 mV, untrimmed), made while gen_en = 1.
 *
@@ -19,9 +19,12 @@
 * units plus 1, 2 and 4 units whose gates are switched to g (bit 1) or to vss (bit 0), no switch
 * in series with any replica. A higher code adds units to M1C: S_M1C = 12 + code units, so a
 * HIGHER CODE RAISES hd_bias, by Vt*ln((13+c)/(12+c)): 2.1 mV (27 C) .. 2.4 mV (70 C) in theory
-* at the largest step (code 0 -> 1); 2.9 mV simulated at tt 27 C 0.5 V. Identical units. The trim acts on the
-* copy, not on the lower leg: the copy's units are cell-sized (0.84 x 0.5) and exactly binary,
-* where lower-leg trim legs of 1/12 of a leg 6.2 um long would need legs 19..74 um long on g.
+* at the largest step (code 0 -> 1); 2.5 mV simulated at tt 27 C 0.5 V, 3.0 mV at ff 70 C 0.55 V.
+* Identical units. The trim acts on the copy, not on the lower leg: the copy's units are cell-sized
+* (1.26 x 0.5) and exactly binary, where lower-leg trim legs of 1/12 of a leg 3.2 um long would need
+* legs 10..38 um long on g. Code 4 gives 91 mV at tt 27 C 0.5 V, code 2 gives 87 mV (nearest 87.5).
+* The trim gates' PMOS pass halves are L = 1.0 um: at L = 0.35 um (leaky bin) an off pass device
+* leaked about 0.1 uA from g at fs/ff 70 C, starved the reference and made the trim non-monotonic.
 *
 * Bias. All currents come from lvt NMOS unit sinks with their gate on gen_en (stacks of three
 * 0.42 x 4 um): I_ref and I_b for hd_bias through one PMOS mirror (PB), I_refp and I_bp for hd_vdd
@@ -39,9 +42,15 @@
 * Off: every current path has an off lvt NMOS or an off PMOS in it; the output devices sit at
 * Vds = 0. No standard-Vt cut-off device is used.
 *
-* Replicas: pull-down 0.84 x 0.5 um (nfet_01v8_lvt), pull-up 0.42 x 1.0 um (pfet_01v8_lvt), copied
+* Replicas: pull-down 1.26 x 0.5 um (nfet_01v8_lvt), pull-up 0.42 x 0.7 um (pfet_01v8_lvt), copied
 * from spice/una_bitcell.spice; if the cell changes, change every M1*/P1* line (sizes are
-* written out, one device a line, no m, so that each draws its own mismatch).
+* written out, one device a line, no m, so that each draws its own mismatch) and rescale the lower
+* legs ML and PL by the change of W/L (they set the level with the copies' aspect).
+* Open (second cut): the bias currents follow the lvt NMOS at Vgs = vdd, about 10x per 0.1 V of
+* vdd, so at 0.45 V and 0 C the loop is starved: levels are right after about 20 us but settle in
+* 3.5..4 us; at sf 0 C 0.45 V the lvt PMOS mirror and the enable buffer's PMOS (about 1.3 pF of
+* enable load: kick capacitors and unit-sink gates) are too weak and the generator does not start
+* within 5 us. See the report of this pass.
 * Junctions: ad = as = W*0.29 um, pd = ps = 2*(W + 0.29) um.
 
 .subckt una_hdbias gen_en gen_en_b trim0 trim1 trim2 hd_bias hd_vdd vdd vss
@@ -83,54 +92,56 @@ xppf7 d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd
 xppoff pb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: pb to vdd, all mirror outputs off
 
 * ---- hd_bias reference: replica self-cascode.
-* M1: six cell pull-down replicas, diode on g, source x. Only cascodes ML (x ~ Vt ln(1+S1/S2), above 3 Vt).
-xm1_0 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_1 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_2 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_3 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_4 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_5 g g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ML: lower leg, 0.42 x 6.2 um (S = 0.068): with 16 units of M1C (code 4) and I_ref/I_b = 1/4 gives 91 mV at tt 27 C.
-xml x g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M1: six cell pull-down replicas (1.26 x 0.5), diode on g, source x. Only cascodes ML (x ~ Vt ln(1+S1/S2) ~ 0.1 V, above 3 Vt).
+xm1_0 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1_1 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1_2 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1_3 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1_4 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1_5 g g x vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* ML: lower leg, 0.42 x 3.2 um (S = 0.13): with 16 units of M1C (code 4, S = 2.52 each) and I_ref/I_b = 1/4 gives
+* 91 mV at tt 27 C 0.5 V (4.13 um, the first cut's aspect ratio scaled to the new cell, gave 97 mV).
+xml x g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- hd_bias output: flipped voltage follower. M1C: 12 base units (replicas, gate g, source hd_bias).
-xm1c_0 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_1 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_2 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_3 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_4 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_5 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_6 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_7 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_8 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_9 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_10 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1c_11 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- hd_bias output: flipped voltage follower. M1C: 12 base units (replicas 1.26 x 0.5, gate g, source hd_bias).
+xm1c_0 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_1 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_2 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_3 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_4 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_5 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_6 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_7 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_8 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_9 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_10 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1c_11 d g hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * Trim units: bit k switches 2^k more replicas. Their gate gk is tied to g through a transmission gate
-* (NMOS for low g at ss, PMOS for high g) or pulled to vss; tb is the bit's complement.
+* (NMOS for low g at ss, PMOS for high g) or pulled to vss; tb is the bit's complement. The TG PMOS is
+* L = 1.0 um: an off one sits between g and a grounded gk, and at L = 0.35 um leaked ~0.1 uA at 70 C.
 * Inverter PMOS at L = 1.0 um: its off leakage (trim = 1) counts in the standby of the macro.
 xptb0 tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xntb0 tb0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgn0 gk0 trim0 g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, NMOS half: only a gate to charge, minimum size
-xtgp0 gk0 tb0 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: leaks only into g's own level when off (Vsg < 0)
+xtgp0 gk0 tb0 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: L = 1.0, off it leaks g into gk (~nA at 70 C, not ~0.1 uA as at 0.35)
 xpdk0 gk0 tb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 0: units off, gate at vss
-xm1t0_0 d gk0 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm1t0_0 d gk0 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xptb1 tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xntb1 tb1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgn1 gk1 trim1 g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, NMOS half: only a gate to charge, minimum size
-xtgp1 gk1 tb1 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: leaks only into g's own level when off (Vsg < 0)
+xtgp1 gk1 tb1 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: L = 1.0, off it leaks g into gk (~nA at 70 C, not ~0.1 uA as at 0.35)
 xpdk1 gk1 tb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 0: units off, gate at vss
-xm1t1_0 d gk1 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1t1_1 d gk1 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm1t1_0 d gk1 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1t1_1 d gk1 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xptb2 tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xntb2 tb2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgn2 gk2 trim2 g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, NMOS half: only a gate to charge, minimum size
-xtgp2 gk2 tb2 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: leaks only into g's own level when off (Vsg < 0)
+xtgp2 gk2 tb2 g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TG, PMOS half: L = 1.0, off it leaks g into gk (~nA at 70 C, not ~0.1 uA as at 0.35)
 xpdk2 gk2 tb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 0: units off, gate at vss
-xm1t2_0 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1t2_1 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1t2_2 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1t2_3 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm1t2_0 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1t2_1 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1t2_2 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm1t2_3 d gk2 hd_bias vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * MSS: the sink, six 10 x 0.35 um: takes 1.5 uA of cell leakage at ff 70 C 0.55 V with d ~ 0.33 V.
 xmss0 hd_bias d vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmss1 hd_bias d vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -179,21 +190,22 @@ xmq6_2 mq6_2 en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.12
 xmq7_0 dp en mq7_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmq7_1 mq7_1 en mq7_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmq7_2 mq7_2 en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* P1: four cell pull-up replicas, diode on gp, source xp; PL: lower leg 0.42 x 8 um (n-well on vdd).
-xp1_0 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1_1 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1_2 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1_3 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpl xp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P1: four cell pull-up replicas (0.42 x 0.7), diode on gp, source xp; PL: lower leg 0.42 x 5.6 um, the first
+* cut's 8 um scaled by the cell's W/L change (n-well on vdd).
+xp1_0 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1_1 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1_2 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1_3 gp gp xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpl xp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * P1C: eight pull-up replicas, source on hd_vdd: vdd - hd_vdd = Vt ln((S_P1C/S_PL)(I_refp/I_bp)).
-xp1c_0 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_1 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_2 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_3 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_4 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_5 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_6 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1c_7 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_0 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_1 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_2 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_3 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_4 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_5 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_6 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1c_7 dp gp hd_vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMS: the source, eight 10 x 0.5 um: 1.5 uA at sf 0 C needs Vsg ~0.4 V; L = 0.5 um, not 0.35, whose
 * subthreshold leakage at ff 70 C would by itself hold hd_vdd within 30 mV of vdd.
 xpms0 hd_vdd dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

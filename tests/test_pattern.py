@@ -283,3 +283,16 @@ def test_probe_template():
     assert P.default_probe(5, 3) == "xdut.xcol3.xcell5"
     with pytest.raises(UnaError):
         P.probe_from_template("xdut.xcol{bit}")
+
+
+def test_an_access_found_in_a_later_cycle_is_an_error_and_no_figure():
+    """A read of 0 whose dout fell only in a later cycle (the target search ran on) is a bit error,
+    and its time is not taken as an access time."""
+    ops, state = OPS, STATE
+    values = clean_values(ops, state)
+    k = next(i for i, op in enumerate(ops) if op[0] == "R")
+    b = next(bit for bit in range(16) if P.expected_reads(ops, state)[k][bit] == 0)
+    values[f"ta_c{k}_b{b}"] = 13.2e-6
+    report = P.check(ops, state, values, VDD)
+    assert report.bit_errors == 1 and report.errors[0].kind == "late access"
+    assert report.read_access_us < 13

@@ -30,6 +30,7 @@ import sys
 from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
 from .benches import COMMANDS as BENCH_COMMANDS
+from .plot import COMMANDS as PLOT_COMMANDS
 from .errors import UnaError
 
 
@@ -147,6 +148,7 @@ COMMANDS: Dict[str, Tuple[Callable[[Sequence[str]], int], str]] = {
     "pattern-stim": (cmd_pattern_stim, "write the pattern's sources, .ic and measures"),
 }
 COMMANDS.update(BENCH_COMMANDS)
+COMMANDS.update(PLOT_COMMANDS)
 
 
 def _usage() -> str:

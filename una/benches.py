@@ -139,7 +139,7 @@ def cmd_pattern(argv: Sequence[str]) -> int:
     result = spice.run(macro_deck(point, paths, "pattern", code, ops, state), paths.folder, "pattern", minutes=MINUTES)
     report = pattern.check(ops, state, result.values, point.vdd)
     figures = report.figures()
-    if any(error.kind in ("no access", "early access") for error in report.errors):
+    if any(error.kind in ("no access", "early access", "late access") for error in report.errors):
         figures.pop("read_access_us", None)
     if report.write_failures:
         figures.pop("write_time_us", None)
@@ -314,18 +314,22 @@ def cmd_trim(argv: Sequence[str]) -> int:
 
 # ---------------------------------------------------------------- assist
 
-ASSIST_WORD = 5
+ASSIST_WORD = 5  # holds 1 and is written 0
+ASSIST_WORD1 = 6  # holds 0 and is written 1 (its own cell, whatever the held write of 0 did)
 ASSIST_IDLE = 2
 
 
 def cmd_assist(argv: Sequence[str]) -> int:
-    """write_speedup: the write of 0 held against assisted, on two columns that share una_predec
+    """write_speedup: a held write against the assisted one, on two columns that share una_predec
     and differ only in their assist levels (one on una_hdbias, one with hd_bias on vss and hd_vdd on
-    vdd: the rails held). The held write of 1 is a read and does not complete in the phase: it is
-    printed as a bound (write1_held_flipped = 0, write1_speedup_bound = phase / assisted time)."""
+    vdd: the rails held). The architecture expected the held write of 1 never to complete (with WLN
+    on, it is not a read here) and took the ratio on the write of 0. Each direction whose held write
+    completes gives writeD_speedup; one whose held cell provably still holds its old value at the
+    end of the phase gives writeD_speedup_bound = phase / assisted time. write_speedup is the lower
+    measured ratio, or the bound (said so in a comment line) when neither held write completes."""
     point, paths = Point.from_env(), Paths.from_env()
     code = search_trim(point, paths).code
-    ops = [("I",)] * ASSIST_IDLE + [("W", ASSIST_WORD, 0x0000), ("W", ASSIST_WORD, 0x0001)]
+    ops = [("I",)] * ASSIST_IDLE + [("W", ASSIST_WORD, 0x0000), ("W", ASSIST_WORD1, 0x0001)]
     state = [[1 if w == ASSIST_WORD else 0] + [0] * (pattern.BITS - 1) for w in range(pattern.WORDS)]
     vdd = point.vdd
     lines = [bench_body("assist", code), _assist_stimulus(ops, vdd)]
@@ -335,13 +339,13 @@ def cmd_assist(argv: Sequence[str]) -> int:
             lines.append(f".ic v({column}.xcell{w}.q)={q:.6g} v({column}.xcell{w}.qb)={vdd - q:.6g}")
             lines.append(f".meas tran q0_{column}_w{w} find v({column}.xcell{w}.q) at={pattern.START_SAMPLE:.9g}")
             lines.append(f".meas tran qb0_{column}_w{w} find v({column}.xcell{w}.qb) at={pattern.START_SAMPLE:.9g}")
-    for k, edge in ((ASSIST_IDLE, "fall"), (ASSIST_IDLE + 1, "rise")):
+    for k, edge, word in ((ASSIST_IDLE, "fall", ASSIST_WORD), (ASSIST_IDLE + 1, "rise", ASSIST_WORD1)):
         td = pattern.clock_rise(k) - pattern.SEARCH_LEAD
         lines.append(f".meas tran tclk_c{k} when v(clk)={vdd / 2:.6g} rise=1 td={td:.9g}")
         for column in ("xa", "xh"):
-            cell = f"{column}.xcell{ASSIST_WORD}"
+            cell = f"{column}.xcell{word}"
             lines.append(f".meas tran tflip_{column}_c{k} when v({cell}.q)=v({cell}.qb) {edge}=1 td={td:.9g}")
-        lines.append(f".meas tran qend_xh_c{k} find v(xh.xcell{ASSIST_WORD}.q) at={pattern.clock_fall(k) - pattern.SAMPLE_BEFORE_FALL:.9g}")
+            lines.append(f".meas tran qend_{column}_c{k} find v({cell}.q) at={pattern.clock_fall(k) - pattern.SAMPLE_BEFORE_FALL:.9g}")
     lines.append(f".tran 10n {pattern.stop_time(ops):.9g} 0 {MAX_STEP}")
     header = spice.read_header(paths.header)
     deck = spice.compose(header, paths.netlist, [str(TILINGS[0])], "\n".join(lines),
@@ -353,15 +357,42 @@ def cmd_assist(argv: Sequence[str]) -> int:
             if abs(q - qb) < pattern.START_MARGIN * vdd or (q > qb) != bool(state[w][0]):
                 raise UnaError(f"assist bench: cell {column} word {w} did not start in its state (Q {q:.3g} V, QB {qb:.3g} V)")
     k0, k1 = ASSIST_IDLE, ASSIST_IDLE + 1
-    assisted0 = result.get(f"tflip_xa_c{k0}") - result.get(f"tclk_c{k0}")
-    held0 = result.get(f"tflip_xh_c{k0}") - result.get(f"tclk_c{k0}")
-    assisted1 = result.get(f"tflip_xa_c{k1}") - result.get(f"tclk_c{k1}")
-    if min(assisted0, held0, assisted1) <= 0 or max(assisted0, held0, assisted1) > pattern.PERIOD / 2:
-        raise UnaError("assist bench: a write crossed outside its access phase")
-    held1 = "tflip_xh_c%d" % k1 in result.values and result.values["tflip_xh_c%d" % k1] - result.get(f"tclk_c{k1}") < pattern.PERIOD / 2
-    say({"write_speedup": held0 / assisted0, "write0_assisted_us": assisted0 * 1e6, "write0_held_us": held0 * 1e6,
-         "write1_assisted_us": assisted1 * 1e6, "write1_held_flipped": float(bool(held1)),
-         "write1_speedup_bound": (pattern.PERIOD / 2) / assisted1})
+    phase = pattern.PERIOD / 2
+
+    def write_time(column: str, k: int):
+        """Time from clk to the crossing, or None when the cell provably did not flip in the phase."""
+        flipped = (result.get(f"qend_{column}_c{k}") > vdd / 2) if column == "xh" else None
+        name = f"tflip_{column}_c{k}"
+        if name in result.values and name not in result.failed:
+            t = result.values[name] - result.get(f"tclk_c{k}")
+            if 0 < t < phase:
+                return t
+        want_high = k == k1  # cycle k1 writes 1, cycle k0 writes 0
+        if flipped is not None and flipped != want_high:
+            return None
+        raise UnaError(f"assist bench: {column} in cycle {k} crossed outside its phase or was not measured")
+
+    assisted0, assisted1 = write_time("xa", k0), write_time("xa", k1)
+    if assisted0 is None or assisted1 is None:
+        raise UnaError("assist bench: an assisted write did not complete")
+    held0, held1 = write_time("xh", k0), write_time("xh", k1)
+    figures = {"write0_assisted_us": assisted0 * 1e6, "write1_assisted_us": assisted1 * 1e6,
+               "write0_held_flipped": float(held0 is not None), "write1_held_flipped": float(held1 is not None)}
+    ratios = []
+    for direction, held, assisted in (("0", held0, assisted0), ("1", held1, assisted1)):
+        if held is not None:
+            figures[f"write{direction}_held_us"] = held * 1e6
+            figures[f"write{direction}_speedup"] = held / assisted
+            ratios.append(held / assisted)
+        else:
+            figures[f"write{direction}_speedup_bound"] = phase / assisted
+    if ratios:
+        # The ratio is taken on a direction whose held write completes (the lower if both do).
+        figures["write_speedup"] = min(ratios)
+    else:
+        figures["write_speedup"] = min(phase / assisted0, phase / assisted1)
+        note("write_speedup is a lower bound: with the rails held neither write completed in the 2.5 us phase")
+    say(figures)
     return flush()
 
 
@@ -456,6 +487,7 @@ def write_standby_deck(path: Path) -> None:
              "* the average over the late window 40..60 us of a transient. Each cell is set by .ic and checked at",
              "* the start and at the end (post script: python3 -m una standby-post).",
              "* GENERATED by `python3 -m una decks benches` (una/benches.py, write_standby_deck): do not edit.",
+             ".include ../spice/una_column.spice", ".include ../spice/una_sram.spice",
              "vclk clk 0 0", "vwr wr_en 0 0", "va a0 0 0", "vdin din0 0 0", "vtr trim0 0 0", "vtr2 trim2 0 {vdd}"]
     for m in STANDBY_DATA:
         douts = " ".join(f"{m}_dout{b}" for b in range(pattern.BITS))

@@ -343,7 +343,7 @@ class BitError:
     cycle: int
     word: int
     bit: int
-    kind: str  # "data", "no sample", "no access", "early access", "write", "late write"
+    kind: str  # "data", "no sample", "no access", "early access", "late access", "write", "late write"
     detail: str = ""
 
     def __str__(self) -> str:
@@ -456,6 +456,11 @@ def check(ops: Sequence[Op], state, values: Mapping[str, float], vdd: float) -> 
                         access.append(window)
                         bad = bad or BitError(k, op[1], b, "early access",
                                               f"(dout fell {-ta * 1e6:.3g} us before clk)")
+                    elif ta > window:
+                        # the target search ran past this cycle: dout fell in a later one
+                        access.append(window)
+                        bad = bad or BitError(k, op[1], b, "late access",
+                                              f"(dout fell {ta * 1e6:.3g} us after clk, past the sample)")
                     else:
                         access.append(ta)
                 if bad:

@@ -49,8 +49,28 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
   n-well on vdd, loses drive exponentially). Fix: every PMOS that drives a large rising node sources
   from vdd; only the WL driver sits on the clocked rail.
 - **A wider wph stack (12/12 um) loaded the clock node** and made ss slower. Reverted to 8/8.
-- **At sf 0 C the WL opens after clk has fallen**; at fs 0 C the WL opens 82 ns before wph_b falls.
-  Open (next issue): the WL phase should wait on the inverse of wph_b.
+- **At sf 0 C the WL opened after clk had fallen; at fs 0 C the WL opened 82 ns before wph_b fell**
+  (first cut). Fix (second pass): the write gating moved onto the phase gate through wphd = NOT
+  wph_b, so the WL waits for wph_b at every corner (fs: 0.138 us after it); sf writes open the WL
+  1.81 us after clk, inside the cycle.
+- **A two-PMOS series phase gate on phi let phi sag to 0.38 V** while it fed the WL; the row PMOS
+  takes its drive from phi, so the sag cost about 8x of row drive at ss (a 1.33 us write). Fix: one
+  stiff phi driver (a stack of two 2.5/0.35 on phg).
+- **The wph NOR's static PMOS was fed from wr**, whose 0.42/0.7 pull-up gives 1.5 nA at sf: wph opened
+  1.9 us after clk there. Fix: a strong copy `wrw` of the write enable (PMOS 0.6/0.35, on in standby).
+- **The faster WL exposed slow address buffers at sf**: 9 wrong-row WL pulses. Fix: 0.84/0.5 address
+  buffers and true literals.
+- **wph rose 44 ns before pre_b at fs 0 C** (one L = 0.35 PMOS against a stack of two answer ckb's slow
+  fall differently). Fix: wph's ckb pull-up is a stack too.
+- **pre_b fell 9 ns before the WL in a read at sf** (busy's NAND3 pull-up 0.42/1.0 took 1.7 us). Fix:
+  0.6/0.5 on its wlrep_b input and a low-trip wlrep_b inverter.
+- **A single L = 0.35 lvt PMOS that is off during access fails at fs 0 C** (30 nA off against 11 nA of
+  NMOS drive). Rule kept: L = 0.35 PMOS only where on in standby, or stacked; a 0.42 um stack of them
+  leaked 29 nA, twice what the per-um figure predicts.
+- Open (second pass, block bench): clk to WL at ss 0 C 0.45 V is 0.57 us on a read and 1.06 us on a
+  write against 0.5 us; the standby budget (0.284 of 0.3 uA used at ff 70 C) caps the pull-up drive
+  of every node that rises at clk rise. pre_b to WL is 0.84 us at ss, 1.65 us at sf (BL floats on
+  its keeper that long); pre_b before wph rests on a ratio of like devices (2.8 ns at tt).
 
 ## hd_bias generator (spice/una_hdbias.spice)
 
@@ -70,9 +90,25 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
   and some forty long unit-sink gates), and the predecoder's gen_en driver was sized for 20 fF: the
   block bench had driven gen_en from an ideal source. Fix: local two-stage enable buffers inside
   una_hdbias; the access bench then wrote and read with 0 errors.
-- Open (block bench figures, code 4): hd_bias 221 mV at ss 0 C 0.45 V, 8 mV at fs 70 C 0.45 V; trim
-  not monotonic at ff and fs; hd_vdd collapses at sf 0 C; settling 1.30 us at tt (budget 1.2 us).
-  Replica sizes still copy the first cell sizing (PD 0.84/0.5, PU 0.42/1.0).
+- **Trim not monotonic at ff and fs 70 C, hd_bias 8 mV at fs 70 C 0.45 V** (block bench). Cause: a trim
+  bit at 0 leaves its transmission gate's PMOS off between g and a gate held at vss; at L = 0.35 um
+  (the leaky bin) it drew about 0.1 uA out of g, far above the nA reference. Fix (second pass):
+  that PMOS at L = 1.0 um; ff and fs 70 C monotonic, steps 3.0..4.4 mV, fs 70 C 0.45 V at 87 mV.
+- **Replicas copied the first cell sizing** (PD 0.84/0.5, PU 0.42/1.0). Fix (second pass): 1.26/0.5 and
+  0.42/0.7, lower leg 0.42 x 3.2 um to re-centre: code 4 at 91.4 mV, code 2 at 87.3 mV (tt 27 C 0.5 V).
+- **The cold 0.45 V corners are starved** (block bench, second pass): the unit-sink bias follows an lvt
+  NMOS at Vgs = vdd, about 10x per 0.1 V, so at 0 C 0.45 V the gate node g (about 0.4 pF) charges from
+  a few nA; the kick overshoots and the loop rings. In 20 us the levels are right (87 mV tt, 97 mV
+  ss at 0 C 0.45 V), so settling, not the level, misses (3.5..4 us against 1.2 us). Open: a bias that
+  does not follow vdd, or a small standing current while off.
+- **sf 0 C 0.45 V does not start** (hd_bias 3 mV): the 1.3 pF enable load leaves en at 0.19 V after
+  4 us through the buffer's 12/0.7 lvt PMOS (43 nA at sf 0 C); an L = 0.5 buffer would leak 0.66 uA at
+  fs 70 C. Removing the kick capacitors did not start it and broke tt 0 C. Open: a small enable load.
+- **hd_vdd droop out of 50..100 mV** at ss and sf 0 C 0.45 V under a 1 uA load (its source cannot
+  supply it there; at sf the lvt PMOS's on current at 0 C is below its off current at fs 70 C), under
+  50 mV at sf 70 C and above 100 mV at ff and fs 0 C. Open.
+- **Slope 0.42 mV/K against 0.30 in theory, and about 11 mV per 0.1 V of supply**: ff and tt at 70 C
+  0.55 V end 1..3 mV above 110 mV with the held code. Open.
 
 ## Benches and tools
 
@@ -86,6 +122,10 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
   una.pattern.stop_time().
 - **A deck with .tran and `run` in its control block simulates twice** (twice the R9 cost). Fix: the
   analysis only once.
+- **ngspice control-language expressions**: a comma makes a complex number, so `max(a, b)` in a
+  `let` is not a two-value maximum; `<` and `>` in a `let` redirect output (use `lt`, `gt`); there is
+  no `sum()`. The benches keep such arithmetic in `.meas ... param=` (numparam, where `max(a, b)` is
+  right) or in una/.
 - **Whole-macro transients are slow**: 16 columns with ideal controls took 5.3 min for 320 us at a
   40 ns maximum step (9,900 time points, 55 s of subcircuit expansion). `.option bypass=1` cut the
   Newton iterations from 7,686 to 4,722 on a 60 us run with the same write and read times to 0.2 ns

@@ -1,0 +1,19 @@
+# Run times (R9)
+
+R9 asks for each pattern run in at most 5 minutes on one core, timed in the first issue.
+
+| run | what | time on one core | met |
+|---|---|---|---|
+| `signoff sim signoff/una_sram.toml pattern --corner tt --at vdd=0.5 --at temp=27` (2026-12-23, commit 7db337c with `.option bypass=1 klu`) | trim search (reduced deck, 8 codes) and the 80-cycle pattern deck of the whole macro, 400 us | 7 min 46 s in all: 9 s for the search, 456 s for the pattern deck (ngspice's own count) | no |
+
+The machine had 8 cores and ran four to six other ngspice processes at the same time, so the figure
+is that of a loaded core. Where the time goes (a 40 us cut of the same deck, `rusage everything`,
+same options): 1,166 time points, of which about 800 are set by the 50 ns maximum step and run at
+2.9 Newton iterations each; the other 366, around the clock and input edges, take about 13 each.
+KLU halved the matrix factor and solve time (29.5 s to 6.6 s on that cut); `bypass=1` cut the
+iterations of a column-only deck by 39% with the same write and read times to 0.2 ns; trtol 20 or 50
+and gear integration gave no gain. Open: the edge iterations of una_predec (its own deck needs 8 per
+edge point where a quiet circuit needs 3).
+
+A whole `signoff run` ran 22 pattern points, 20 trim points, 440 butterfly samples, the access,
+standby and assist benches: see README.md for its wall time.
