@@ -45,3 +45,5 @@ signoff:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	@echo "== write_margin, mean - 4 sigma (the project's own check: signoff's statistics stop at 3 sigma) =="
+	$(PYTHON) -m una sigma-check --values build/signoff/una_sram/spec/values.csv --row write_margin --k 4

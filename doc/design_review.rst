@@ -29,10 +29,11 @@ A write of 1 rests on the TG PMOS beating the cell pull-down with about 90 mV of
 of 0 on the TG beating the drooped pull-up. Mismatch was drawn only for the read and hold SNM, so a
 cell sized for read SNM could lose its write margin in a few cells of 256 while every row passed.
 
-What covers it: the butterfly bench draws the write-phase butterfly of the written cell in both
-directions, on the write-phase rails from una_hdbias (hd_bias for a 1, hd_vdd for a 0), and prints
-write1_margin_mv, write0_margin_mv and write_margin_mv (the lower; positive when the old state's
-lobe is gone). The project row write_margin holds it above zero over 40 mismatch seeds at every
+What covers it: the butterfly bench sweeps the bitline of a whole cell in the write phase, in both
+directions, on the write-phase rails at una_hdbias's own levels (hd_bias for a 1, hd_vdd for a 0),
+and prints write1_margin_mv (vdd less the BL voltage at which a 0 flips to 1), write0_margin_mv
+(the BL voltage at which a 1 flips to 0) and write_margin_mv, the lower; a cell that never flips
+prints a negative figure. The project row write_margin holds it above zero over 40 mismatch seeds at every
 corner, 0.45 V, 0 and 70 C. signoff's statistics reach mean - 3 sigma, not the mean - 4 sigma the
 review asked: that difference stays open in signoff/pending (a 'tool:' row).
 

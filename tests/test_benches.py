@@ -105,3 +105,64 @@ def test_standby_post_fails_on_a_flipped_cell(tmp_path, monkeypatch, capsys):
     with pytest.raises(UnaError, match="end of window"):
         benches.cmd_standby_post([str(tmp_path)])
     assert capsys.readouterr().out == ""
+
+
+CASE = ROOT / "tests" / "cases" / "values_write_margin.csv"
+
+
+def test_sigma_check_fails_a_point_below_zero_unless_listed(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("una_sram:spec:read_snm some reason\n")
+    with pytest.raises(UnaError, match="below zero at 1 points"):
+        benches.cmd_sigma_check(["--values", str(CASE), "--pending", str(pending)])
+    pending.write_text("write_margin_4sigma tool: signoff's statistics stop at 3 sigma\n")
+    assert benches.cmd_sigma_check(["--values", str(CASE), "--pending", str(pending)]) == 0
+    out = capsys.readouterr().out
+    assert "sf temp=0 vdd=0.45: 40 samples" in out and "BELOW ZERO" in out and "a listed miss" in out
+
+
+def test_sigma_check_needs_samples(tmp_path, capsys):
+    missing = tmp_path / "pending"
+    missing.write_text("una_sram:spec:read_snm some reason here\n")
+    with pytest.raises(UnaError, match="no sample"):
+        benches.cmd_sigma_check(["--values", str(CASE), "--row", "no_such_row", "--pending", str(missing)])
+    missing.write_text("write_margin_4sigma tool: signoff's statistics stop at 3 sigma\n")
+    assert benches.cmd_sigma_check(["--values", str(CASE), "--row", "no_such_row", "--pending", str(missing)]) == 0
+    assert "not computed, a listed miss" in capsys.readouterr().out
+    with pytest.raises(UnaError, match="cannot read"):
+        benches.cmd_sigma_check(["--values", str(tmp_path / "missing.csv")])
+
+
+def _sweep(path, bl, q, qb):
+    rows = [f"{b:.6g} {x:.6g} {b:.6g} {y:.6g}" for b, x, y in zip(bl, q, qb)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_write_margin_from_a_bitline_sweep(tmp_path):
+    vdd = 0.45
+    bl = [i * 0.01 for i in range(46)]
+    # writing 1: Q low until BL passes 0.125 V, then high
+    q = [0.04 if b < 0.125 else 0.44 for b in bl]
+    qb = [0.45 if b < 0.125 else 0.01 for b in bl]
+    _sweep(tmp_path / "w1.dat", bl, q, qb)
+    assert benches.write_margin(str(tmp_path / "w1.dat"), vdd, to_one=True) == pytest.approx(0.45 - 0.125, abs=0.006)
+    # writing 0, BL swept down: flips at 0.155 V
+    down = list(reversed(bl))
+    q0 = [0.44 if b > 0.155 else 0.0 for b in down]
+    qb0 = [0.02 if b > 0.155 else 0.44 for b in down]
+    _sweep(tmp_path / "w0.dat", down, q0, qb0)
+    assert benches.write_margin(str(tmp_path / "w0.dat"), vdd, to_one=False) == pytest.approx(0.155, abs=0.006)
+
+
+def test_write_margin_of_a_cell_that_never_flips_is_negative(tmp_path):
+    bl = [i * 0.01 for i in range(46)]
+    _sweep(tmp_path / "w.dat", bl, [0.04 + 0.2 * b for b in bl], [0.45 - 0.3 * b for b in bl])
+    margin = benches.write_margin(str(tmp_path / "w.dat"), 0.45, to_one=True)
+    assert margin < 0
+
+
+def test_write_margin_refuses_a_wrong_start(tmp_path):
+    bl = [i * 0.01 for i in range(46)]
+    _sweep(tmp_path / "w.dat", bl, [0.14] * 46, [0.347] * 46)
+    with pytest.raises(UnaError, match="does not start"):
+        benches.write_margin(str(tmp_path / "w.dat"), 0.45, to_one=False)

@@ -296,3 +296,17 @@ def test_an_access_found_in_a_later_cycle_is_an_error_and_no_figure():
     report = P.check(ops, state, values, VDD)
     assert report.bit_errors == 1 and report.errors[0].kind == "late access"
     assert report.read_access_us < 13
+
+
+def test_a_wrong_read_of_0_without_access_counts_as_an_access_failure():
+    """A read of 0 that reads wrong and whose access found nothing is one bit error of kind data,
+    and also an access failure, so that no access time is taken from the window."""
+    ops, state = OPS, STATE
+    values = clean_values(ops, state)
+    k = next(i for i, op in enumerate(ops) if op[0] == "R")
+    b = next(bit for bit in range(16) if P.expected_reads(ops, state)[k][bit] == 0)
+    values[f"d_c{k}_b{b}"] = 0.449
+    del values[f"ta_c{k}_b{b}"]
+    report = P.check(ops, state, values, VDD)
+    assert report.bit_errors == 1 and report.errors[0].kind == "data"
+    assert report.access_failures == 1

@@ -219,18 +219,11 @@ def test_curves_that_never_meet():
 
 def test_read_table_errors(tmp_path):
     p = tmp_path / "t.txt"
-    p.write_text("0 1 0 1\n\n1 0 1 0\n")
-    with pytest.raises(UnaError, match="more than one block"):
-        read_table(str(p))
-    p.write_text("0 1 0 1\n1 0 1\n")
-    with pytest.raises(UnaError, match="columns"):
-        read_table(str(p))
-    p.write_text("0 1 0 1\n1 x 1 0\n")
-    with pytest.raises(UnaError, match="no number"):
-        read_table(str(p))
-    p.write_text("# only a comment\n")
-    with pytest.raises(UnaError, match="no data"):
-        read_table(str(p))
+    for text, says in (("0 1 0 1\n\n1 0 1 0\n", "more than one block"), ("0 1 0 1\n1 0 1\n", "columns"),
+                       ("0 1 0 1\n1 x 1 0\n", "no number"), ("# only a comment\n", "no data")):
+        p.write_text(text)
+        with pytest.raises(UnaError, match=says):
+            read_table(str(p))
     with pytest.raises(UnaError, match="cannot read"):
         read_table(str(tmp_path / "none.txt"))
     p.write_text("v-sweep v(q) v-sweep v(qb)\n0 1 0 1\n1 0 1 0\n")

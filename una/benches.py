@@ -139,7 +139,7 @@ def cmd_pattern(argv: Sequence[str]) -> int:
     result = spice.run(macro_deck(point, paths, "pattern", code, ops, state), paths.folder, "pattern", minutes=MINUTES)
     report = pattern.check(ops, state, result.values, point.vdd)
     figures = report.figures()
-    if any(error.kind in ("no access", "early access", "late access") for error in report.errors):
+    if report.access_failures:
         figures.pop("read_access_us", None)
     if report.write_failures:
         figures.pop("write_time_us", None)
@@ -205,7 +205,7 @@ def cmd_access(argv: Sequence[str]) -> int:
     result = spice.run(macro_deck(point, paths, "access", code, ops, state), paths.folder, "access", minutes=MINUTES)
     report = pattern.check(ops, state, result.values, point.vdd)
     missing = [str(error) for error in report.errors if error.kind != "data"] + [str(error) for error in report.write_errors]
-    if missing:
+    if missing or report.access_failures:
         raise UnaError(f"access bench at {point.corner}: {len(missing)} reads or writes did not happen: " + "; ".join(missing[:4]))
     first = ACCESS_IDLE
     flips = pattern.flips(ops, state)[first]
@@ -454,12 +454,47 @@ def cmd_butterfly_post(argv: Sequence[str]) -> int:
     def snm(name: str) -> float:
         return lobes(name).snm * 1e3
 
-    # Writing 1 must remove the lobe of the old state Q = 0 (lobe2), writing 0 that of Q = 1 (lobe1).
-    margin1, margin0 = -lobes("write1.dat").lobe2 * 1e3, -lobes("write0.dat").lobe1 * 1e3
-    say({"hold_snm_mv": snm("hold.dat"), "read_snm_mv": snm("read.dat"),
-         "droop_hold_snm_mv": min(snm("droop0.dat"), snm("droop1.dat")),
-         "write1_margin_mv": margin1, "write0_margin_mv": margin0, "write_margin_mv": min(margin1, margin0)})
+    figures = {"hold_snm_mv": snm("hold.dat"), "read_snm_mv": snm("read.dat"),
+               "droop_hold_snm_mv": min(snm("droop0.dat"), snm("droop1.dat"))}
+    try:
+        margin1 = write_margin(os.path.join(folder, "write1.dat"), vdd, to_one=True) * 1e3
+        margin0 = write_margin(os.path.join(folder, "write0.dat"), vdd, to_one=False) * 1e3
+        figures |= {"write1_margin_mv": margin1, "write0_margin_mv": margin0, "write_margin_mv": min(margin1, margin0)}
+    except UnaError as error:
+        # The write margin is not measured here (its row then has no value and fails); the SNM stands.
+        note(f"write margin not measured: {error}")
+    say(figures)
     return flush()
+
+
+WRITE_START_MARGIN = 0.5
+
+
+def write_margin(path: str, vdd: float, to_one: bool) -> float:
+    """Static write margin from a BL sweep of a cell in the write phase (wrdata: BL q BL qb).
+
+    Writing 1 (BL swept up from 0): vdd - the BL voltage where Q first rises through QB.
+    Writing 0 (BL swept down from vdd): the BL voltage where Q first falls through QB.
+    A cell that never flips gives minus the |Q - QB| left at the end of the sweep (volts)."""
+    from .snm import read_table
+
+    table, _ = read_table(path)
+    if table.shape[1] != 4 or table.shape[0] < 5:
+        raise UnaError(f"{path}: expected a sweep of BL with q and qb, found {table.shape[1]} columns and {table.shape[0]} rows")
+    bl, q, qb = table[:, 0], table[:, 1], table[:, 3]
+    # With the TG open on a rail-driven BL the old state is unique, but Q sits at the raised rail's
+    # level, not at a supply: half a supply between Q and QB, in the old polarity, marks the state.
+    start_ok = q[0] < qb[0] if to_one else q[0] > qb[0]
+    if not start_ok or abs(q[0] - qb[0]) < WRITE_START_MARGIN * vdd:
+        raise UnaError(f"{path}: the cell does not start in the state the write must change (Q {q[0]:.3g} V, QB {qb[0]:.3g} V)")
+    flipped = (q >= qb) if to_one else (q <= qb)
+    if not flipped.any():
+        return -abs(q[-1] - qb[-1])
+    i = int(flipped.argmax())
+    # linear interpolation of the crossing between sweep points i-1 and i
+    d0, d1 = (q[i - 1] - qb[i - 1]), (q[i] - qb[i])
+    trip = bl[i - 1] + (bl[i] - bl[i - 1]) * (0 - d0) / (d1 - d0) if d1 != d0 else bl[i]
+    return vdd - trip if to_one else trip
 
 
 STANDBY_DATA = {"a0": lambda w, b: 0, "a1": lambda w, b: 1, "cb": lambda w, b: (w + b) % 2}
@@ -531,3 +566,58 @@ COMMANDS = {
     "standby-post": (cmd_standby_post, "post script of the standby deck: start and end state"),
     "decks": (cmd_decks, "write the generated plain decks (benches/standby.sp)"),
 }
+
+
+# ---------------------------------------------------------------- the project's own statistic
+
+def cmd_sigma_check(argv: Sequence[str]) -> int:
+    """mean - k sigma of a sampled row, per point, from signoff's spec/values.csv (issue 4, case 2
+    asks mean - 4 sigma of write_margin, beyond signoff's statistics). A point below zero fails
+    unless signoff/pending lists the key KEY (then it is printed as a listed miss)."""
+    import argparse
+    import csv
+    import statistics
+
+    parser = argparse.ArgumentParser(prog="python3 -m una sigma-check")
+    parser.add_argument("--values", default="build/signoff/una_sram/spec/values.csv")
+    parser.add_argument("--row", default="write_margin")
+    parser.add_argument("--k", type=float, default=4.0)
+    parser.add_argument("--key", default="write_margin_4sigma")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    groups: Dict[str, List[float]] = {}
+    try:
+        with open(args.values, newline="") as stream:
+            for entry in csv.DictReader(line for line in stream if not line.startswith("#")):
+                if entry["row"] == args.row:
+                    where = re.sub(r"\s+sample \d+$", "", entry["where"])
+                    groups.setdefault(where, []).append(float(entry["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise UnaError(f"cannot read the samples of {args.row} from {args.values}: {error}") from None
+    listed = os.path.isfile(args.pending) and any(
+        line.split()[:1] == [args.key] for line in Path(args.pending).read_text().splitlines())
+    if not groups:
+        # signoff writes no value of a row that some run left unmeasured: this check cannot run.
+        if not listed:
+            raise UnaError(f"{args.values} holds no sample of the row {args.row}, and {args.key} is not in {args.pending}")
+        _OUT.append(f"# {args.row}: no sample in {args.values} (the row is not measured at some point): "
+                    f"mean - {args.k:g} sigma not computed, a listed miss ({args.key} in {args.pending})")
+        return flush()
+    low = []
+    for where, values in sorted(groups.items()):
+        if len(values) < 2:
+            raise UnaError(f"{args.row} at {where}: {len(values)} sample, a sigma needs two or more")
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        bound = mean - args.k * sigma
+        _OUT.append(f"# {args.row} at {where}: {len(values)} samples, mean {mean:.4g}, sigma {sigma:.3g}, "
+                    f"mean - {args.k:g} sigma = {bound:.4g}" + ("  BELOW ZERO" if bound < 0 else ""))
+        if bound < 0:
+            low.append(where)
+    if low and not listed:
+        flush()
+        raise UnaError(f"{args.row}: mean - {args.k:g} sigma below zero at {len(low)} points and {args.key} is not in {args.pending}")
+    _OUT.append(f"# {args.row}: mean - {args.k:g} sigma " + (f"below zero at {len(low)} of {len(groups)} points: a listed miss ({args.key} in {args.pending})" if low else f"above zero at all {len(groups)} points"))
+    return flush()
+
+
+COMMANDS["sigma-check"] = (cmd_sigma_check, "mean - k sigma of a sampled row from signoff's values.csv")

@@ -371,6 +371,7 @@ class Report:
     write_errors: List[BitError]
     start_ok: bool
     avg_power_uw: float
+    access_failures: int = 0  # reads of 0 whose access was not found in their own cycle
 
     def figures(self) -> Dict[str, float]:
         """The bench's figures, name -> number, for ``name = number`` lines."""
@@ -435,6 +436,7 @@ def check(ops: Sequence[Op], state, values: Mapping[str, float], vdd: float) -> 
     errors: List[BitError] = []
     write_errors: List[BitError] = []
     access: List[float] = []
+    access_failures = 0
     writes: List[float] = []
     window = PERIOD / 2 - SAMPLE_BEFORE_FALL
     for k, op in enumerate(ops):
@@ -451,14 +453,17 @@ def check(ops: Sequence[Op], state, values: Mapping[str, float], vdd: float) -> 
                     ta = _maybe(values, f"ta_c{k}_b{b}")
                     if ta is None:
                         access.append(window)
+                        access_failures += 1
                         bad = bad or BitError(k, op[1], b, "no access", "(dout never fell)")
                     elif ta < 0:
                         access.append(window)
+                        access_failures += 1
                         bad = bad or BitError(k, op[1], b, "early access",
                                               f"(dout fell {-ta * 1e6:.3g} us before clk)")
                     elif ta > window:
                         # the target search ran past this cycle: dout fell in a later one
                         access.append(window)
+                        access_failures += 1
                         bad = bad or BitError(k, op[1], b, "late access",
                                               f"(dout fell {ta * 1e6:.3g} us after clk, past the sample)")
                     else:
@@ -487,6 +492,7 @@ def check(ops: Sequence[Op], state, values: Mapping[str, float], vdd: float) -> 
         write_failures=len(write_errors),
         write_errors=write_errors,
         start_ok=True,
+        access_failures=access_failures,
         avg_power_uw=vdd * abs(iavg) * 1e6,
     )
 

@@ -38,7 +38,37 @@ returns to 1 in precharge.
 
 ## Results
 
-RESULTS_TABLE
+Measured on the schematic column (the column is not drawn yet), whole macro in transistors. Runs:
+**[A]** `signoff run signoff/una_sram.toml` of 2026-12-23 06:23..07:15 on a clean clone of commit
+280ba04 (the circuits of this commit; every point of every row); **[B]** `signoff sim
+signoff/una_sram.toml access --corner tt --at vdd=0.5 --at temp=27` of 2026-12-23 06:37; **[C]**
+`signoff sim ... trim --corner tt --at vdd=0.5 --at temp=27` of 2026-12-23 06:04; **[D]** `signoff sim
+... standby --corner ff` of 2026-12-23 06:16; **[E]** `signoff sim ... standby --corner tt --at
+vdd=0.5 --at temp=27` of 2026-12-23 07:08; **[F]** `signoff sim signoff/una_sram.toml butterfly` (40 seeds, every corner)
+of 2026-12-23 07:38, after the write margin took its BL-sweep form. [B]..[F] ran on the same circuits.
+Only SIGNOFF PASS is signed off; this first cut ends in SIGNOFF OPEN, every miss in signoff/pending.
+
+| figure (row) | limit | tt, 0.5 V, 27 C | elsewhere | status |
+|---|---|---|---|---|
+| bit errors, pattern and column cases (pattern_tt, pattern_bit_errors) | 0 | 0 [A] | 0 at 13 of the 20 corner points; 256..783 at ss 0 C 0.45 V, sf 0 C, ff 70 C 0.45 V, fs 0 C 0.45 V, fs 70 C [A] | pattern_tt met; pattern_bit_errors pending |
+| read access, clk to dout, reads of 0 (read_access) | <= 2 us at ss 0 C 0.45 V | 0.253 us [B] | ss 0 C 0.45 V: not met, reads of 0 do not complete in the 2.5 us phase (no figure) [A]; tt 0 C 0.45 V 0.971 us | pending |
+| write time, clk to Q/QB crossing (write_time) | <= 1 us at ss 0 C 0.45 V | 0.263 us [B] | ss 0 C 0.45 V: not met, writes do not flip in the 2.5 us phase (no figure) [A]; tt 0 C 0.45 V 1.238 us | pending |
+| read SNM, minimum of 40 seeds (read_snm) | >= 40 mV at 0.45 V | 104.5 mV (0 C), 113.7 mV (70 C), at 0.45 V [A, F] | worst 42.5 mV at sf 0 C; fs 70 C 44.2 mV [A, F] | met |
+| virGND in a write, held code (virgnd_write) | 70..110 mV | 87.4 mV, code 4 [C] | 0.1 mV (sf 0 C 0.45 V) .. 216 mV (fs 70 C 0.55 V); 14 of 20 outside [A] | pending |
+| virVDD droop in a write (virvdd_droop, project row) | 50..100 mV | 76.8 mV [C] | 1.0 .. 101.4 mV; 13 of 20 outside [A] | pending |
+| standby current, clock stopped (standby_current) | <= 3 uA at ff 70 C 0.55 V | 0.0178 uA (all-0 data; all-1 0.0103, checkerboard 0.0141) [E] | ff 70 C 0.55 V: 2.38 uA (all-0 data; all-1 1.36, checkerboard 1.89) [D] | met |
+| average power over the pattern (average_power) | <= 1 uW | 0.138 uW [A] | | met |
+| static write margin, 40 seeds, mean - 3 sigma (write_margin, project row) | > 0 at 0.45 V | 0.45 V: -41 mV at 0 C (minimum of 40 seeds 59 mV), 85 mV at 70 C [F] | not measured at sf (hd_vdd collapses); -156 mV at ss 0 C [F] | pending |
+| hd_bias, hd_vdd settled before WL 50% (settle_before_wl, project row) | margin >= 0 | -0.82 us (settled 2.2 us after wr_en) [C] | tt 0 C 0.45 V -1.24 us [A] | pending |
+| pattern at 0.40 V (pattern_0v40, stretch) | 0 | 0 bits at tt 0.40 V (write 2.25 us) [A] | | met |
+| assisted against held write (assist_speedup, stretch) | >= 2x | 1.22x on the write of 1; the held write of 0 does not complete (>= 12.8x) [A] | | missed (stretch) |
+| model read access (model_read_access) | <= 20 % | not built | | pending (model) |
+
+The pattern run itself takes 7 min 46 s on one loaded core at tt (R9 asks 5 min; doc/runtimes.md).
+The whole [A] took 51 min of wall time on 8 cores.
+
+![Butterfly curves, tt 0 C 0.45 V, 40 seeds](doc/butterfly.png)
+
 
 ## Commands
 

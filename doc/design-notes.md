@@ -130,3 +130,19 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
   40 ns maximum step (9,900 time points, 55 s of subcircuit expansion). `.option bypass=1` cut the
   Newton iterations from 7,686 to 4,722 on a 60 us run with the same write and read times to 0.2 ns
   (column test at tt); it is set for every run in signoff/una_sram.toml.
+- **The first static write margin was the old state's lobe, negated, from the butterfly code**: for a
+  write that succeeds the curves part without approaching, and the code returns 0 there, so 40 seeds
+  gave "0" at fs (signoff refused the row: nothing showed that mismatch acts) and "-0.0" minima
+  elsewhere. Fix: a BL sweep of a whole cell in the write phase on the write-phase rails (BL from 0
+  up writing 1, from vdd down writing 0); the margin is how far BL may stay from its rail and still
+  flip the cell (benches/butterfly.sp, una.benches.write_margin).
+- **Reads of 0 that never came in their cycle printed an access time of 2.4 us** (the window that the
+  checker puts in for a missing access) in the pattern bench at ff 70 C 0.45 V, fs 70 C and sf 0 C, and
+  a target search that ran into a later cycle printed 13.3 us. Fix: una.pattern counts such reads as
+  access failures (and late accesses as bit errors), and no access time is printed where any read of 0
+  had none.
+- **The standby bench timed out in the whole signoff run** (8 minutes: three macros, 60 us, eight runs
+  at once) although it took 7 minutes alone. Fix: minutes = 20; the other command benches 15, the
+  pattern 25.
+- **pattern_tt without `at` ran the tt point a second time** (signoff names it `tt`, average_power's
+  `tt temp=27 vdd=0.5`): 8 more minutes of CI. Fix: the same `at` as average_power.

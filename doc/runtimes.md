@@ -15,5 +15,8 @@ iterations of a column-only deck by 39% with the same write and read times to 0.
 and gear integration gave no gain. Open: the edge iterations of una_predec (its own deck needs 8 per
 edge point where a quiet circuit needs 3).
 
-A whole `signoff run` ran 22 pattern points, 20 trim points, 440 butterfly samples, the access,
-standby and assist benches: see README.md for its wall time.
+| `signoff run signoff/una_sram.toml` (2026-12-23 06:23..07:15, clean clone of commit 280ba04, eight runs at once) | 22 pattern points (trim search, the pattern deck, two column-case decks each), 20 trim points, 400 butterfly samples, access, standby, assist | 51 min 23 s of wall time, 354 min of CPU; the pattern decks took 267..529 s each by ngspice's count (482 s at tt 0.5 V 27 C) | - |
+
+Since that run the butterfly deck gained two BL sweeps (write margin) and switches the generator off
+before its sweeps (one sample took 80 s with it on, 29 s off, about 15 s with 2 mV steps), pattern_tt
+shares its point with average_power (one pattern run fewer), and the standby bench may take 20 min.
