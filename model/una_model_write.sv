@@ -1,0 +1,41 @@
+`timescale 1ns / 1ps
+// una_model_write: timing and validity of the assisted write (una_predec's write phase, una_wdrv,
+// una_hdbias, the written cell). Times in ns.
+//
+//   t_write = T_WLW_NS + T_FLIP_NS
+//     T_WLW_NS   clk 50% to WL 50% in a write (una_predec, write phase)
+//     T_FLIP_NS  WL 50% to the written cell's Q/QB crossing on the assisted rails
+//
+// The cell flips t_write after clk rises only if clk is still high then: wl_flip is clk & wr_en
+// through an inertial delay of t_write on its rise and none on its fall, so a clk-high phase
+// shorter than t_write never raises it (una_model_check then makes the word X).
+//
+// The assist levels must have settled when the WL opens. The generator runs from wr_en, which
+// is stable T_SETUP_NS before clk rises, and the WL opens T_WLW_NS after clk rises, so
+//
+//   settled  <=>  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS
+//
+// (T_SETTLE_NS: hd_bias and hd_vdd within 10 mV of their levels after wr_en rises, the first
+// write after a stopped clock being the worst case). A write on unsettled levels writes X.
+module una_model_write #(
+    parameter real T_WLW_NS    = 300.0,   // placeholder, no measured meaning
+    parameter real T_FLIP_NS   = 200.0,   // placeholder, no measured meaning
+    parameter real T_SETTLE_NS = 500.0,   // placeholder, no measured meaning
+    parameter real T_SETUP_NS  = 1000.0   // input setup before clk rises (architecture: 1 us)
+) (
+    input  logic        clk,
+    input  logic        wr_en,
+    input  logic [15:0] din,
+    output wire         wl_flip,  // the written cells have flipped (high until clk falls); a net,
+                                  // driven with rise and fall delays
+    output wire  [15:0] wd        // the data the cells take
+);
+    localparam real T_WRITE_NS = T_WLW_NS + T_FLIP_NS;                 // t_write (ns)
+    localparam bit  SETTLED    = (T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS); // levels ready at WL 50%
+
+    // rises t_write after clk if clk is still high; falls with clk
+    assign #(T_WRITE_NS, 0.0) wl_flip = clk & wr_en;
+
+    // a write on unsettled assist levels leaves the word unknown
+    assign wd = SETTLED ? din : 16'hxxxx;
+endmodule
