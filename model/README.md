@@ -1,0 +1,99 @@
+# model/: the real-number SystemVerilog model of una-sram
+
+A behavioural model of the 256-bit (16 x 16) macro for records too long for the transistors: the
+function of the pins, and the read and write timing as equations whose parameters come from block
+simulations at the corner wanted. Icarus Verilog 13 (`iverilog -g2012`) runs it.
+
+| file | block |
+|---|---|
+| una_sram_model.sv | top: the pins of `una_sram` in its order (clk, wr_en, a[3:0], din[15:0], trim[2:0], dout[15:0]); vdd is the parameter VDD_V, vss implied |
+| una_model_array.sv | the 16 x 16 cells |
+| una_model_read.sv | read path: WL, bitline, read buffer |
+| una_model_write.sv | write path: write-phase WL, flip, generator settled |
+| una_model_check.sv | input setup/hold check; the words whose data is unknown |
+| tb_una_sram.sv | checkerboard and inverse, read access, write time, bit errors |
+| tb_timing.sv | the cases of the timing check |
+| tb_march.sv, tb_random.sv | March C-, 100000 random cycles |
+
+## Operation
+
+clk low: precharge, dout = 1 (BL at vdd, dout = Q follows BL). clk high, wr_en 0: dout is X until
+t_read after clk rises, then the addressed word; a read slower than the clk-high phase leaves dout
+X for the cycle. clk high, wr_en 1: the word takes din t_write after clk rises if clk is still
+high then, else it is X (a failed write is unknown, not kept); dout follows the written word from
+then on. A word never written is X.
+
+Inputs must be stable from 1 us before clk rises to 1 us after it falls. A move inside that window:
+wr_en makes the addressed word(s) X and dout X; a, in an access that may write, makes every word X
+(the static decode may pass through any row), in a read only dout X; din, in an access that may
+write, makes the addressed word X. After a read's falling clk a move has no effect. The rules are
+in the header of una_model_check.sv.
+
+## Equations (times in ns, from clk 50%)
+
+    t_read  = T_WL_NS + t_bl + T_BUF_NS
+    t_bl    = C_BL_FF * (VDD_V - V_TRIP_V) / I_READ_NA        fF * V / nA = us (x 1000 -> ns)
+    t_write = T_WLW_NS + T_FLIP_NS
+    written only if  t_write < clk-high time  and  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS
+
+The last condition: the generator starts when wr_en rises, at least T_SETUP_NS (1 us) before clk,
+and the WL opens T_WLW_NS after clk; the levels must have settled by then. A net read current that
+is not positive, or V_TRIP_V at or above VDD_V, never completes a read.
+
+## Parameters and the block simulation that gives each
+
+| parameter | unit | meaning | from |
+|---|---|---|---|
+| VDD_V | V | supply | the corner |
+| T_WL_NS | ns | clk 50% to WL 50%, read | una_predec, read cycle (predecoder bench) |
+| T_WLW_NS | ns | clk 50% to WL 50%, write | una_predec, write cycle (predecoder bench) |
+| I_READ_NA | nA | net read current: the cell's read current through the TG's NMOS less the leakage of the 15 off TGs and the keeper's current, over the BL swing vdd to V_TRIP_V (the equation is exact for its harmonic mean over that swing) | una_bitcell with una_colpre on the column's BL |
+| C_BL_FF | fF | BL capacitance | the extracted una_column |
+| V_TRIP_V | V | trip point of the high-trip inverter | una_colpre, DC |
+| T_BUF_NS | ns | BL at the trip point to dout 50%, 20 fF load | una_colpre, transient |
+| T_SETTLE_NS | ns | wr_en rising to hd_bias and hd_vdd within 10 mV, from a stopped clock | una_hdbias start-up (generator bench) |
+| T_FLIP_NS | ns | WL 50% to the written cell's Q/QB crossing on the assisted rails | una_bitcell with una_wdrv and una_hdbias |
+| T_SETUP_NS, T_HOLD_NS | ns | input setup and hold, 1000 each | architecture |
+
+The benches' defaults are placeholders with no measured meaning; the caller gives the values. The
+trim pins have no effect in the model: each parameter is measured with the corner's code held.
+
+## Running
+
+    make -C model check     # tb_una_sram with the default parameters, then tb_timing
+    make -C model march     # build/model/march.log
+    make -C model random    # build/model/random.log
+    make -C model parse     # yosys read_slang --ignore-timing of the design modules
+    make -C model check PARAMS='I_READ_NA=12.5 T_WL_NS=410'   # each NAME=VALUE -> -P tb_<bench>.NAME=VALUE
+
+By hand, from the project root (Icarus 13 takes real values through -P):
+
+    iverilog -g2012 -s tb_una_sram -P tb_una_sram.I_READ_NA=12.5 -P tb_una_sram.C_BL_FF=36.5 \
+        -o build/model/tb_una_sram.vvp model/tb_una_sram.sv model/una_sram_model.sv model/una_model_*.sv
+    vvp -n build/model/tb_una_sram.vvp
+
+tb_una_sram ends with these lines and exits non-zero ($fatal) on any bit error, any X/Z on dout
+after the reset writes, a dout not 1 in precharge, an access not complete while clk is high (whose
+figure line is then left out) or a parameter out of range:
+
+    model_read_access_us = 0.625000
+    model_write_time_us = 0.500000
+    model_bit_errors = 0
+
+Synthesis: `read_slang` without `--ignore-timing` stops at the two real-valued delays
+("unsynthesizable timing control"); they are the model's timing and have no hardware equivalent.
+With `--ignore-timing` the hierarchy elaborates with no error or warning; una_model_check (a
+timing check, written with $realtime) reports nothing under SYNTHESIS.
+
+## Recorded runs
+
+Model of commit 476fee0, default (placeholder) parameters, Icarus Verilog 13.0, 2026-12-24 04:32 UTC:
+
+| command | what ran | result |
+|---|---|---|
+| `make -C model march` | March C- {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}, background {a, ~a, 8'h5a} and its inverse, 160 cycles (80 reads, 80 writes) | march_bit_errors = 0, no X/Z; 0.07 s |
+| `make -C model random` | 16 reset writes and 100000 random cycles, seed 20261224: 50141 reads, 49875 writes | random_bit_errors = 0, no X/Z; 4.9 s |
+| `make -C model check` | tb_una_sram (96 cycles) and tb_timing (49 cases) | read access 0.625 us, write time 0.500 us, 0 bit errors; 0 cases failed |
+
+With the placeholder parameters these runs show the model's function only; no figure of the macro
+comes from them.
