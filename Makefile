@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim butterfly trim column model test pytest signoff decks
+.PHONY: sim butterfly trim column model model-check model-march model-random test pytest signoff decks
 
 include layout/column.mk
 
@@ -37,8 +37,24 @@ decks:
 column: column-check column-png
 	signoff sim $(CONFIG) pattern --corner $(CORNER) $(AT)
 
-model:
-	@echo "make model: not built yet: the real-number SystemVerilog model and its bench come later (see signoff/pending)" >&2; exit 1
+## make model: the real-number model's own benches (model/: the pattern with placeholder parameters,
+## the timing checks), then the model bench at the point: block simulations give the model's parameters,
+## the model runs in Icarus, the transistors' access bench beside it, and read_access_error_pct
+## (CORNER, VDD, TEMP change the point).
+model: model-check column-layout
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
+
+## make model-check: the model's self-checking benches (tb_una_sram with placeholder parameters, tb_timing).
+model-check:
+	$(MAKE) -C model check
+
+## make model-march: March C- on the model over every word, address-unique data (build/model/march.log).
+model-march:
+	$(MAKE) -C model march
+
+## make model-random: 100000 random read/write cycles on the model, fixed seed (build/model/random.log).
+model-random:
+	$(MAKE) -C model random
 
 ## make test: the Python tests, then the sign-off run; only SIGNOFF PASS is signed off.
 test: pytest signoff

@@ -10,13 +10,15 @@
 // through an inertial delay of t_write on its rise and none on its fall, so a clk-high phase
 // shorter than t_write never raises it (una_model_check then makes the word X).
 //
-// The assist levels must have settled when the WL opens. The generator runs from wr_en, which
-// is stable T_SETUP_NS before clk rises, and the WL opens T_WLW_NS after clk rises, so
+// T_FLIP_NS is measured on settled assist levels (hd_bias at its level), so it holds only if the
+// levels have settled by the time the cell flips. The generator runs from wr_en, which is stable
+// T_SETUP_NS before clk rises, and the cell flips t_write after clk rises, so
 //
-//   settled  <=>  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS
+//   settled  <=>  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS + T_FLIP_NS
 //
-// (T_SETTLE_NS: hd_bias and hd_vdd within 10 mV of their levels after wr_en rises, the first
-// write after a stopped clock being the worst case). A write on unsettled levels writes X.
+// (T_SETTLE_NS: hd_bias within 10 mV of its final level after gen_en rises, from a cold generator:
+// una_hdbias's block bench). A write whose levels have not settled when the cell flips has no
+// time this model can give: it writes X.
 module una_model_write #(
     parameter real T_WLW_NS    = 300.0,   // placeholder, no measured meaning
     parameter real T_FLIP_NS   = 200.0,   // placeholder, no measured meaning
@@ -31,7 +33,7 @@ module una_model_write #(
     output wire  [15:0] wd        // the data the cells take
 );
     localparam real T_WRITE_NS = T_WLW_NS + T_FLIP_NS;                 // t_write (ns)
-    localparam bit  SETTLED    = (T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS); // levels ready at WL 50%
+    localparam bit  SETTLED    = (T_SETTLE_NS <= T_SETUP_NS + T_WRITE_NS); // levels ready at the flip
 
     // rises t_write after clk if clk is still high; falls with clk
     assign #(T_WRITE_NS, 0.0) wl_flip = clk & wr_en;

@@ -41,7 +41,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 MODEL_SOURCES = ["una_sram_model.sv", "una_model_array.sv", "una_model_read.sv", "una_model_write.sv",
-                 "tb_una_sram.sv"]
+                 "una_model_check.sv", "tb_una_sram.sv"]
 MINUTES = 10.0  # guard against a hung block run
 ICARUS_MINUTES = 2.0
 

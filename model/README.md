@@ -34,7 +34,7 @@ in the header of una_model_check.sv.
     t_read  = T_WL_NS + t_bl + T_BUF_NS
     t_bl    = C_BL_FF * (VDD_V - V_TRIP_V) / I_READ_NA        fF * V / nA = us (x 1000 -> ns)
     t_write = T_WLW_NS + T_FLIP_NS
-    written only if  t_write < clk-high time  and  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS
+    written only if  t_write < clk-high time  and  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS + T_FLIP_NS
 
 The last condition: the generator starts when wr_en rises, at least T_SETUP_NS (1 us) before clk,
 and the WL opens T_WLW_NS after clk; the levels must have settled by then. A net read current that
