@@ -15,7 +15,9 @@
 * The cell's read current follows its WL exponentially in subthreshold, so a WL at 50% opens little:
 * t_wl_eff_ns is the WL's effective opening in the read, the clk-to-time at which a WL stepped to vdd
 * would have drawn from BL the charge that column 0's cell drew by 4.9 us (its BL held at vdd):
-* t_wl_eff = 4.9 us - t_clk - Q / I_full, with Q the charge and I_full the current at 4.9 us.
+* t_wl_eff = 4.9 us - t_clk - Q / I_full, with Q the charge from 2.5 us and I_full the mean current
+* of 4.5..4.9 us (a charge over a window: a source's current read at one instant carries the
+* trapezoidal rule's ringing, 25% at tt 70 C 0.45 V, where the integral does not).
 * Printed: t_wl_eff_ns, t_wl_read_ns and t_wl_write_ns (clk 50% to WL5 50%, rising), t_wl_rise_read_ns (WL5 10% to
 * 90% of vdd in the read), wl_write_v and wln_write_v (WL5's highest and WLN5's lowest level in the
 * write: the boost), t_flip_ns (WL5 50% to column 1's written cell's Q and QB crossing in the write: the
@@ -207,8 +209,8 @@ cgenb gen_en_b 0 20f
 .meas tran t_wl_rise_read_ns param={(t_wl90 - t_wl10) * 1e9}
 .meas tran t_clk1 when v(clk)={vdd/2} rise=1
 .meas tran q_read integ i(vblh) from=2.5u to=4.9u
-.meas tran i_full find i(vblh) at=4.9u
-.meas tran t_wl_eff_ns param={(4.9u - t_clk1 - q_read / i_full) * 1e9}
+.meas tran q_late integ i(vblh) from=4.5u to=4.9u
+.meas tran t_wl_eff_ns param={(4.9u - t_clk1 - q_read * 0.4u / q_late) * 1e9}
 .meas tran t_wlw50 when v(wl5)={vdd/2} rise=2
 .meas tran t_cross when v(q1)=v(qb1) rise=1 td=7.5u
 .meas tran t_flip_ns param={(t_cross - t_wlw50) * 1e9}

@@ -4,7 +4,9 @@
 //
 //   t_read = T_WL_NS + t_bl + T_BUF_NS
 //   t_bl   = C_BL_FF * (VDD_V - V_TRIP_V) / I_READ_NA        [fF * V / nA = us]
-//     T_WL_NS    clk 50% to WL 50% in a read (una_predec)
+//     T_WL_NS    the WL's effective opening in a read: clk 50% to the time at which a WL stepped
+//                to vdd would have drawn the charge the cell drew (the cell's current follows its
+//                WL exponentially in subthreshold, so WL 50% opens little; una_predec block bench)
 //     t_bl       the read cell's net current discharging the BL capacitance from vdd to the trip
 //                point of the high-trip inverter
 //     C_BL_FF    BL capacitance of the column (fF)

@@ -9,7 +9,7 @@
 //   clk low            precharge: dout = 1 (the BL is precharged to vdd and dout = Q follows it)
 //   clk high, wr_en 0  read:  dout = the addressed word from t_read (una_model_read)
 //   clk high, wr_en 1  write: the word takes din at t_write (una_model_write), if clk is still
-//                      high then and the generator had settled; else the word is X
+//                      high then; else the word is X
 //   inputs inside the setup/hold window: una_model_check
 //
 // Every parameter is set by the caller from the block simulations of the same corner; the
@@ -26,7 +26,7 @@ module una_sram_model #(
     parameter real C_BL_FF     = 30.0,    // BL capacitance (fF)
     parameter real I_READ_NA   = 20.0,    // net read current of the cell (nA)
     parameter real V_TRIP_V    = 0.35,    // trip point of the high-trip read inverter (V)
-    parameter real T_WL_NS     = 300.0,   // clk 50% to WL 50%, read (ns)
+    parameter real T_WL_NS     = 300.0,   // clk 50% to the WL's effective opening, read (ns)
     parameter real T_BUF_NS    = 100.0,   // BL at the trip point to dout 50% (ns)
     parameter real T_WLW_NS    = 300.0,   // clk 50% to WL 50%, write (ns)
     parameter real T_FLIP_NS   = 200.0,   // WL 50% to the written cell's flip (ns)
@@ -42,6 +42,7 @@ module una_sram_model #(
     output logic [15:0] dout
 );
     wire         wl_flip;
+    wire         settled;  // assist levels settled at the flip (reported by the testbench)
     logic        rd_x;
     logic [15:0] wd;
     logic [15:0] unk;
@@ -51,7 +52,7 @@ module una_sram_model #(
         .T_WLW_NS(T_WLW_NS), .T_FLIP_NS(T_FLIP_NS), .T_SETTLE_NS(T_SETTLE_NS),
         .T_SETUP_NS(T_SETUP_NS)
     ) u_write (
-        .clk(clk), .wr_en(wr_en), .din(din), .wl_flip(wl_flip), .wd(wd)
+        .clk(clk), .wr_en(wr_en), .din(din), .wl_flip(wl_flip), .wd(wd), .settled(settled)
     );
 
     una_model_check #(

@@ -33,6 +33,8 @@ from typing import Callable, Dict, List, Optional, Sequence, Tuple
 from .benches import COMMANDS as BENCH_COMMANDS
 from .plot import COMMANDS as PLOT_COMMANDS
 from .model import COMMANDS as MODEL_COMMANDS
+from .plot_datasheet import COMMANDS as DATASHEET_COMMANDS
+from .datasheet import COMMANDS as TABLE_COMMANDS
 from .errors import UnaError
 
 
@@ -152,6 +154,8 @@ COMMANDS: Dict[str, Tuple[Callable[[Sequence[str]], int], str]] = {
 COMMANDS.update(BENCH_COMMANDS)
 COMMANDS.update(PLOT_COMMANDS)
 COMMANDS.update(MODEL_COMMANDS)
+COMMANDS.update(DATASHEET_COMMANDS)
+COMMANDS.update(TABLE_COMMANDS)
 
 
 def _usage() -> str:

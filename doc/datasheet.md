@@ -1,0 +1,114 @@
+# una-sram datasheet
+
+256-bit (16 words x 16 bits) subthreshold SRAM macro in SKY130 (sky130A), for the always-on data
+memory of a sensor-node microcontroller: 0.45..0.55 V, 0..70 C, one access per 200 kHz clock.
+
+Runs cited (each figure names one):
+- **[A]** `.ci/run` on a clean clone of commit 9146564 with an empty HOME, 2026-12-24 00:33..02:04:
+  every row of signoff/una_sram.toml and signoff/una_column.toml at every point. The circuits of
+  this datasheet are those of [A] (later commits change benches, the model and documents, no
+  circuit).
+- **[M]** the model bench at the 20 points of model_read_access, `signoff sim signoff/una_sram.toml
+  model --corner tt,ss,ff,sf,fs -j 3`, 2026-12-24 04:38 (section 7).
+- **[K]** the comparison with a standard 6T cell, `signoff sim signoff/una_sram.toml compare6t` at
+  three points (section 5.2).
+
+What was simulated is said beside each figure: **transistors** (the macro with its column drawn in
+Magic and extracted, C only, and una_predec and una_hdbias as schematics), the **schematic** cell
+(butterfly), or the **model** (section 7). Only `signoff run` ending in SIGNOFF PASS signs the macro
+off; [A] ended in SIGNOFF OPEN, every miss listed in signoff/pending.
+
+## 1. The design
+
+### 1.1 Block diagram
+
+```
+ clk wr_en a0..a3                 din0..din15                             dout0..dout15
+      |                                |                                       ^
+      v                                v                                       |
+ +--------------+ wl0..15 (boosted) +------------------------------------------------------+
+ | una_predec   |------------------>| 16 x una_column (bit b = xcol<b>), drawn in Magic      |
+ | input bufs,  | wln0..15 (boosted)|   16 x una_bitcell: 6T, pull-downs on virgnd, TG to BL |
+ | 2+2 decode,  |------------------>|   una_colpre: precharge, leakage keeper, high-trip     |
+ | WL/WLN drv,  | pre_b wph wph_b   |               read inverter, dout driver               |
+ | bootstrap of |------------------>|   una_wdrv:   BL driver, virgnd to hd_bias in a column |
+ | WL and WLN   | gen_en            |               writing 1, rail charger on hd_gate       |
+ +--------------+------------------>+------------------------------------------------------+
+       | gen_en                                  ^ hd_bias, hd_gate
+       v                                         |
+ +---------------------------------------------+ |
+ | una_hdbias: hd_bias ~90 mV PTAT (trim0..2), |-+
+ | keeper always on, output while gen_en is 1  |<---- trim0 trim1 trim2
+ +---------------------------------------------+
+```
+
+One block a file under spice/: una_bitcell, una_colpre, una_wdrv (the column's leaves), una_column
+(the tiling that layout/una_column.tcl draws), una_predec, una_hdbias, una_sram (the macro).
+
+### 1.2 Pins
+
+The pins of subcircuit `una_sram`, in order:
+
+| pin | direction | meaning |
+|---|---|---|
+| clk | in | low: precharge; high: access |
+| wr_en | in | 1: write the addressed word in this cycle |
+| a0..a3 | in | word address |
+| din0..din15 | in | write data |
+| trim0..trim2 | in | hd_bias trim code, static pins (no register); code 4 is the untrimmed level |
+| dout0..dout15 | out | read data, each driving 20 fF |
+| vdd, vss | supply | 0.45..0.55 V; n-wells on vdd, substrate on vss |
+
+Every input pin drives one buffer of at most 10 fF (the clock pin 7..8.6 fF, una_predec's
+three-stage clock buffer).
+
+### 1.3 Timing
+
+The timing that the benches apply and measure is in this table; all edges are 50% points, the
+inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us low, 2.5 us high).
+
+| parameter | value | note |
+|---|---|---|
+| setup of wr_en, a0..a3, din before clk rises | >= 1 us | the benches give 1.25 us; the generator runs from buffered wr_en, so it starts with the setup [R3] |
+| hold after clk falls | >= 1 us | inputs do not move while clk is high: there are no latches |
+| read access, clk rising to dout falling on a read of 0 | <= 2 us at ss 0 C 0.45 V (read_access) | 0.866 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 0.210 us at tt 0.5 V 27 C, 1.470 us at fs 0 C 0.45 V; no figure at ss 0 C 0.45 V (section 6) |
+| write time, clk rising to the written cell's Q/QB crossing | <= 1 us at ss 0 C 0.45 V (write_time) | 2.296 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 1.823 us at tt 0.5 V 27 C; missed (section 6) |
+| dout valid | from the access time until clk falls | dout returns to 1 in precharge (BL precharged high) |
+
+### 1.4 Operation
+
+- **Precharge (clk low):** every WL low, every WLN high, BL precharged to vdd by una_colpre, write
+  drivers off, each column's virgnd on vss through its footer.
+- **Read (clk high, wr_en 0):** una_predec turns the precharge off, then raises the addressed row's
+  WL to vdd; WLN stays at vdd, so the read goes through the TG's NMOS alone [R2]. A 0 discharges BL
+  to the high-trip read inverter; a 1 leaves BL high, held by the leakage keeper against the 15 off
+  TGs. dout = Q of the read cell.
+- **Write (clk high, wr_en 1):** the write drivers take BL to din; una_predec's write phase opens the
+  row's full TG and overdrives it: WL is bootstrapped above vdd and WLN below vss (about 0.3 V each
+  way at 0.45 V: 0.775 V and -0.310 V at tt 0 C 0.45 V, model bench's predecoder run [M]). In each
+  column writing 1, virgnd moves from vss to hd_bias (about 90 mV), which weakens the pull-down that
+  the TG must beat; a column writing 0 keeps its rails.
+- **Standby:** precharge with the clock stopped; the generator is off (gen_en follows wr_en) but
+  its always-on keeper slice holds hd_bias on its 6.3 pF reservoir. The standby current is bound at
+  3 uA at ff 70 C 0.55 V (standby_current); the bench gave no figure in [A] (section 6).
+
+## 2. Trim
+
+`make trim` picks, at 27 C and 0.5 V, the code whose hd_bias is nearest 87.5 mV for the point's
+process, then holds it over supply and temperature [R5]. The held codes of [A] (transistors), with
+the level at 27 C 0.5 V and the largest step between codes, are:
+
+| process | held code | hd_bias at 27 C 0.5 V | largest step |
+|---|---|---|---|
+| tt | 0 | 88.1 mV | 3.44 mV |
+| ss | 0 | 88.1 mV | 3.56 mV |
+| ff | 0 | 87.0 mV | 3.19 mV |
+| sf | 0 | 85.5 mV | 2.67 mV |
+| fs | 3 | 87.5 mV | 3.95 mV |
+
+At four of the five processes the search ends at code 0, the end of the range: the untrimmed level
+(code 4) lies above 87.5 mV there, and the range has no lower code left to take (virgnd_untrimmed,
+66.7..127.9 mV over the 20 points [A]). virGND with the held code against temperature is plotted in
+section 8.
+
+<!-- section 3..8 follow -->
