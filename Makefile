@@ -27,7 +27,11 @@ butterfly: column-layout
 trim: column-layout
 	signoff sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.45,0.55 --at temp=0,70
 
-## make decks: write the generated stimulus files of the benches again (benches/*_gen.inc).
+## make decks: write the generated bench files again: the stimulus, start state and measure includes of
+## the whole-macro decks (benches/*_stim.inc, *_ic.inc, *_meas.inc, macro_start_meas.inc,
+## macro_save.inc) and the whole decks benches/column.sp and benches/standby.sp. Levels are {vdd}
+## expressions (one file serves every point); tests/test_decks.py checks that the committed files are
+## what this writes.
 decks:
 	$(PYTHON) -m una decks benches
 

@@ -1,9 +1,16 @@
 * una-sram assist bench (stretch row assist_speedup, tt, schematic): the assisted write against the
 * same cell with its rails held. Two columns share una_predec and din0: xa takes its assist levels
-* from una_hdbias (the held trim code), xh has hd_bias and hd_gate on vss, so its tap keeps virGND on vss and its rail charger is off: the
-* same cell, rails held (the pull-ups sit on vdd in both). python3 -m una assist writes
-* the stimulus (a 0 into word 5, then a 1 into word 6, after a stopped clock), the start state and the measures,
-* and prints write_speedup (write of 1, held / assisted: only a column writing 1 is assisted).
+* from una_hdbias (the held trim code), xh has hd_bias and hd_gate on vss, so its tap keeps virGND on
+* vss and its rail charger is off: the same cell, rails held (the pull-ups sit on vdd in both).
+* Figures (python3 -m una assist): write_speedup (write of 1, held / assisted: only a column writing 1
+* is assisted), the assisted and held write times of both directions, trim_code.
+*
+* In this deck: the circuit, the stimulus, the start state, the measures and the analysis. Generated,
+* levels as {vdd} expressions, by `make decks` (python3 -m una decks benches; una/bench_assist.py):
+* assist_stim.inc, assist_ic.inc, assist_meas.inc. The rest is written here.
+* Run by python3 -m una assist [R7]: it searches the trim code on the reduced deck
+* (benches/trim_search.sp) at 27 C and 0.5 V for the point's process and sample, sets trim_code below
+* to it, runs this deck at the point and judges the measures.
 .param trim_code=4
 vvdd vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
@@ -52,3 +59,35 @@ cwl14 wl14 0 8f
 cwln14 wln14 0 8f
 cwl15 wl15 0 8f
 cwln15 wln15 0 8f
+
+* ---- stimulus: 4 cycles of 5 us, clk low 2.5 us then high 2.5 us. Cycles 0, 1 idle (clock stopped
+* low, the generator off); cycle 2 writes 0 into word 5, cycle 3 writes 1 into word 6 (din0; a0..a3
+* address). Inputs through 100 kohm with 50 ns edges, changing 1.25 us after clk falls; levels 0
+* and {vdd}.
+.include assist_stim.inc
+
+* ---- start state: Q and QB of every cell of both columns by .ic: word 5 stores 1, the others 0.
+.include assist_ic.inc
+
+* ---- measures
+* Start check (assist_meas.inc): q0_xa_wW, qb0_xa_wW, q0_xh_wW, qb0_xh_wW = v(Q), v(QB) of every cell
+* at 10 ns; the run is void unless each holds |Q - QB| >= 0.9 vdd in its stated polarity [R8].
+.include assist_meas.inc
+* The writes: clk through {0.5*vdd} (tclk), the written cell's Q crossing QB (tflip), and its Q 100 ns
+* before clk falls (qend: whether a held cell that never crossed flipped at all). Each search starts
+* 0.5 us before its clock rise. A write time is tflip - tclk; write_speedup = held / assisted, writing 1.
+* cycle 2: word 5 written 0
+.meas tran tclk_c2 when v(clk)={0.5*vdd} rise=1 td=12u
+.meas tran tflip_xa_c2 when v(xa.q5)=v(xa.qb5) fall=1 td=12u
+.meas tran qend_xa_c2 find v(xa.q5) at=14.9u
+.meas tran tflip_xh_c2 when v(xh.q5)=v(xh.qb5) fall=1 td=12u
+.meas tran qend_xh_c2 find v(xh.q5) at=14.9u
+* cycle 3: word 6 written 1
+.meas tran tclk_c3 when v(clk)={0.5*vdd} rise=1 td=17u
+.meas tran tflip_xa_c3 when v(xa.q6)=v(xa.qb6) rise=1 td=17u
+.meas tran qend_xa_c3 find v(xa.q6) at=19.9u
+.meas tran tflip_xh_c3 when v(xh.q6)=v(xh.qb6) rise=1 td=17u
+.meas tran qend_xh_c3 find v(xh.q6) at=19.9u
+
+* ---- analysis: 100 ns maximum step [R9] (doc/numerics.md, study 2).
+.tran 10n 20.2u 0 100n

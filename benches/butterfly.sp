@@ -19,6 +19,8 @@
 *        just before this deck at the same point and sample.
 * Sweeps in 2 mV steps; una.snm is exact for the piecewise-linear curves between the points.
 * A whole una_bitcell (xhold) is set by .ic and checked at the start and after 200 ns (|Q - QB| >= 0.9 vdd) [R8].
+* The whole deck is written here (nothing in it is generated); una/ (una/bench_butterfly.py) sets the
+* one .param line of the write-phase levels and nothing else.
 .param hd_write=0.09 wl_write=0.45 wln_write=0
 vvdd vdd 0 {vdd}
 

@@ -1,6 +1,8 @@
 hdbias bench: una_hdbias level, trim, loop phase margin, start-up from a long off state, supply current
 * Plain deck: signoff supplies the models, the temperature, the vdd parameter and the cells
 * (una_hdbias and its part una_hdbias_core; una_column, the drawn column, extracted).
+* The whole deck is written here (nothing in it is generated); signoff runs it as it is:
+* signoff sim signoff/una_sram.toml hdbias --corner tt.
 *
 * Stimulus. gen_en from a 50 ns ramp at 1 us through 100 kohm (50% at about 1.03 us); the t = 0 operating
 * point is the off state held for a long time. The column's tap follows gen_en (an ideal copy, the

@@ -1,8 +1,8 @@
-* una-sram bench fixture: the whole macro as the pattern, access and trim benches drive it.
+* una-sram bench fixture: the whole macro as the pattern, march, access, trim and column benches drive it.
 * Supplies from {vdd}; the trim pins are static, from the parameter trim_code (code 4 = untrimmed,
 * set by the bench that includes this; una/ holds the code that its search picked). Each dout drives 20 fF.
 * The input pins (clk, wr_en, a0..a3, din0..din15) are driven by the bench's stimulus, each from
-* its source through 100 kohm.
+* its source through 100 kohm (each deck's NAME_stim.inc, included after this file; column.sp holds its own).
 vvdd vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}

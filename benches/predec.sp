@@ -16,6 +16,8 @@
 * Every edge is looked for in its own phase of its own cycle (per-cycle windows): an edge that is not
 * found fails its measure; the figures that use it are then printed as 'failed', an ERROR line names
 * the cycle, and the deck exits 1.
+* The whole deck is written here (nothing in it is generated); signoff runs it as it is:
+* signoff sim signoff/una_sram.toml predec --corner ss.
 .include ../spice/una_column.spice
 
 vdd vdd 0 {vdd}

@@ -7,6 +7,8 @@
 * The phase controls are ideal ramps with una_predec's order: gen_en 1.25 us before the clock,
 * precharge off, write phase (BL at din), then WL and WLN, overdriven by 0.3 V as una_predec's
 * bootstrap does (wph_b, the write driver's gate rail, too).
+* The whole deck is written here (nothing in it is generated; levels from {vdd}); una/ sends it
+* unchanged (una/bench_common.py, search_trim) before every bench that writes.
 .param trim_code=4
 vvdd vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}

@@ -5,6 +5,8 @@
 * butterfly's cells are judged on the untrimmed level) gives hd_bias. WL5, WLN5 and hd_bias are read
 * 1 us into the write phase: wl_w, wln_w, hdb_w (V), and printed as wl_boost_mv, wln_boost_mv,
 * hd_bias_mv. q1_w and q0_w are a written 1 and a written 0 at the same time (a check of the run).
+* The whole deck is written here (nothing in it is generated); una/ sends it unchanged
+* (una/bench_butterfly.py).
 .param trim_code=4
 vvdd vdd 0 {vdd}
 * ---- the write phase: row 5 written with 0x5555 (a3..a0 = 0101), wr_en set up 1.25 us before clk

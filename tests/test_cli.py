@@ -1,6 +1,7 @@
 """The command line: python3 -m una snm / pattern-stim, errors and exit codes."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -30,7 +31,9 @@ def snm_mv(path):
 
 
 def test_dispatch_table():
-    assert set(COMMANDS) >= {"snm", "pattern-stim"}
+    # signoff/una_sram.toml calls the bench commands by these names
+    assert set(COMMANDS) >= {"snm", "pattern-stim", "pattern", "march", "access", "trim", "assist",
+                             "butterfly", "standby-post", "decks", "sigma-check", "plot-butterfly"}
 
 
 def test_snm_hold_and_read(capsys):
@@ -92,16 +95,16 @@ def test_unknown_command(capsys):
 
 
 def test_pattern_stim(tmp_path, capsys):
-    assert main(["pattern-stim", str(tmp_path / "p"), "--vdd", "0.5"]) == 0
+    assert main(["pattern-stim", str(tmp_path / "p")]) == 0
     names = sorted(os.listdir(tmp_path / "p"))
     assert names == ["pattern_ic.sp", "pattern_meas.sp", "pattern_stim.sp"]
     meas = (tmp_path / "p" / "pattern_meas.sp").read_text()
-    assert "val=0.25" in meas and "xdut.xcol3.q5" in meas
-    assert main(["pattern-stim", str(tmp_path / "q"), "--vdd", "0.5",
-                 "--probe", "xdut.xc{bit}.{node}w{word}"]) == 0
+    assert "val={0.5*vdd}" in meas and "xdut.xcol3.q5" in meas and "ivdd_avg" in meas
+    assert "{vdd}" in (tmp_path / "p" / "pattern_ic.sp").read_text()
+    assert main(["pattern-stim", str(tmp_path / "q"), "--probe", "xdut.xc{bit}.{node}w{word}"]) == 0
     assert "xdut.xc3.qw5" in (tmp_path / "q" / "pattern_meas.sp").read_text()
     capsys.readouterr()
-    assert main(["pattern-stim", str(tmp_path / "r"), "--vdd", "0.5", "--probe", "x{bit}"]) == 2
+    assert main(["pattern-stim", str(tmp_path / "r"), "--probe", "x{bit}"]) == 2
     assert "una: error:" in capsys.readouterr().err
 
 
@@ -114,3 +117,9 @@ def test_module_entry_point_exit_code():
     p = subprocess.run([sys.executable, "-m", "una", "snm", HOLD, "--hold", "1,2"],
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.startswith("hold_snm_mv = ")
+
+
+def test_every_command_that_signoff_calls_is_in_the_table():
+    text = open(os.path.join(ROOT, "signoff", "una_sram.toml")).read()
+    called = re.findall(r'(?m)^(?:command|post) = "python3 -m una ([\w-]+)', text)
+    assert called and set(called) <= set(COMMANDS)

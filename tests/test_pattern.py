@@ -1,5 +1,5 @@
-"""pattern.py: the specification's pattern, its stimulus, .ic and measures, and the
-checker on small synthetic figure sets (no ngspice)."""
+"""pattern.py: the specification's pattern, its stimulus, .ic and measures (levels as {vdd}
+expressions), and the checker on small synthetic figure sets (no ngspice)."""
 
 import re
 
@@ -62,23 +62,26 @@ def test_ops_consistency_is_checked():
     with pytest.raises(UnaError, match="cycle 20"):
         P.expected_reads(bad, STATE)
     with pytest.raises(UnaError):
-        P.measure_lines(bad, VDD, probe)
+        P.measure_lines(bad, probe)
     for op in [("X", 1, 2), ("W", 16, 0), ("R", 1, 1 << 16), ("I", 3), ()]:
         with pytest.raises(UnaError):
-            P.stimulus([op], VDD)
+            P.stimulus([op])
 
 
 # ---------------------------------------------------------------- stimulus
 
-def pwl_points(text, pin):
+def pwl_points(text, pin, vdd=VDD):
+    """The PWL points of PIN's source, with the level {vdd} read as VDD."""
     m = re.search(rf"^v{pin} {pin}_src 0 PWL\((.*?)\)", text, re.S | re.M)
     assert m, pin
-    nums = [float(x) for x in m.group(1).replace("+", " ").split()]
+    words = m.group(1).replace("+", " ").split()
+    assert set(words[1::2]) <= {"0", "{vdd}"}  # levels are the supply parameter, never a number
+    nums = [vdd if x == "{vdd}" else float(x) for x in words]
     return list(zip(nums[0::2], nums[1::2]))
 
 
 def test_stimulus_clock_and_inputs():
-    text = P.stimulus(OPS, VDD)
+    text = P.stimulus(OPS)
     pins = ["clk", "wr_en"] + [f"a{i}" for i in range(4)] + [f"din{b}" for b in range(16)]
     for pin in pins:
         assert f"r{pin} {pin}_src {pin} 100k" in text
@@ -111,35 +114,33 @@ def test_stimulus_clock_and_inputs():
 
 def test_stimulus_t0_and_idle():
     ops = [("W", 3, 0x00FF), ("I",), ("R", 3, 0x00FF)]
-    text = P.stimulus(ops, 0.5, t0=10e-6)
-    clk = pwl_points(text, "clk")
+    text = P.stimulus(ops, t0=10e-6)
+    clk = pwl_points(text, "clk", 0.5)
     # Two accesses only (the idle cycle has no clock), shifted by t0.
     assert len(clk) == 1 + 2 * 4
     assert (clk[1][0] + clk[2][0]) / 2 == pytest.approx(10e-6 + 2.5e-6)
     assert (clk[5][0] + clk[6][0]) / 2 == pytest.approx(10e-6 + 2 * 5e-6 + 2.5e-6)
-    wr = pwl_points(text, "wr_en")
+    wr = pwl_points(text, "wr_en", 0.5)
     assert wr[0] == (0.0, 0.5) and len(wr) == 3  # falls once, for the idle cycle
     assert (wr[1][0] + wr[2][0]) / 2 == pytest.approx(10e-6 + 5e-6 + 1.25e-6)
     with pytest.raises(UnaError):
-        P.stimulus(ops, -0.5)
-    with pytest.raises(UnaError):
-        P.stimulus(ops, 0.5, t0=-1e-6)
+        P.stimulus(ops, t0=-1e-6)
 
 
 def test_ic_lines():
-    text = P.ic_lines(STATE, VDD, probe)
+    text = P.ic_lines(STATE, probe)
     lines = [ln for ln in text.splitlines() if ln.startswith(".ic")]
     assert len(lines) == 256
-    assert ".ic v(xdut.xcol0.q0)=0.45 v(xdut.xcol0.qb0)=0" in lines  # w0 b0 = 1
-    assert ".ic v(xdut.xcol1.q0)=0 v(xdut.xcol1.qb0)=0.45" in lines  # w0 b1 = 0
+    assert ".ic v(xdut.xcol0.q0)={vdd} v(xdut.xcol0.qb0)=0" in lines  # w0 b0 = 1
+    assert ".ic v(xdut.xcol1.q0)=0 v(xdut.xcol1.qb0)={vdd}" in lines  # w0 b1 = 0
     with pytest.raises(UnaError):
-        P.ic_lines([[0] * 16] * 15, VDD, probe)
+        P.ic_lines([[0] * 16] * 15, probe)
     with pytest.raises(UnaError):
-        P.ic_lines([[2] * 16] * 16, VDD, probe)
+        P.ic_lines([[2] * 16] * 16, probe)
 
 
 def test_measure_lines():
-    text = P.measure_lines(OPS, VDD, probe)
+    text = P.measure_lines(OPS, probe)
     meas = [ln for ln in text.splitlines() if ln.startswith(".meas tran ")]
     names = [ln.split()[2] for ln in meas]
     assert len(names) == len(set(names))
@@ -151,8 +152,9 @@ def test_measure_lines():
     assert names[-1] == "ivdd_avg"
     assert ".meas tran d_c16_b3 find v(dout3) at=8.49e-05" in meas
     # Cycle 16 reads word 0 = 0xAAAA: bit 0 is 0, so it has an access measure.
-    assert (".meas tran ta_c16_b0 trig v(clk) val=0.225 rise=1 td=8.2e-05 "
-            "targ v(dout0) val=0.225 fall=1 td=8.2e-05") in meas
+    assert (".meas tran ta_c16_b0 trig v(clk) val={0.5*vdd} rise=1 td=8.2e-05 "
+            "targ v(dout0) val={0.5*vdd} fall=1 td=8.2e-05") in meas
+    assert ".meas tran tclk_c0 when v(clk)={0.5*vdd} rise=1 td=2e-06" in meas
     assert not any(n == "ta_c16_b1" for n in names)
     # Cycle 0 writes 0xAAAA over 0x5555: bit 0 goes 1 -> 0 (Q falls through QB).
     assert ".meas tran tflip_c0_b0 when v(xdut.xcol0.q0)=v(xdut.xcol0.qb0) " \
@@ -166,7 +168,7 @@ def test_measure_lines():
 
 def test_measure_lines_no_flip_no_write_measure():
     ops = [("W", 0, 0x5555), ("R", 0, 0x5555)]  # writes what word 0 already holds
-    text = P.measure_lines(ops, VDD, probe)
+    text = P.measure_lines(ops, probe)
     assert "tflip_" not in text and "tclk_" not in text
     rep = P.check(ops, STATE, clean_values(ops), VDD)
     assert rep.write_time_us is None and rep.write_failures == 0

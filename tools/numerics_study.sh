@@ -21,11 +21,20 @@ for variant in "$@"; do
   copy="build/numerics/$name"
   rm -rf "$copy"; mkdir -p "$copy"
   git archive "${NUMERICS_REV:-HEAD}" | tar -x -C "$copy"
-  step_file="$copy/una/pattern.py"; grep -q '^MAX_STEP = "' "$step_file" || step_file="$copy/una/benches.py"
-  sed -i "s/^MAX_STEP = \"[0-9]*n\"/MAX_STEP = \"$step\"/" "$step_file"
-  grep -q "^MAX_STEP = \"$step\"" "$step_file" || { echo "numerics_study: MAX_STEP not set in the copy" >&2; exit 1; }
+  if grep -q '^\.tran 10n ' "$copy/benches/pattern.sp"; then
+    # the pattern deck holds its own analysis line: its last field is the maximum step
+    sed -i "s/^\(\.tran 10n [0-9.]*u 0 \)[0-9]*n$/\1$step/" "$copy/benches/pattern.sp"
+    grep -q "^\.tran 10n [0-9.]*u 0 $step$" "$copy/benches/pattern.sp" || { echo "numerics_study: the step not set in the copy's benches/pattern.sp" >&2; exit 1; }
+  else
+    # older commits: una/ wrote the analysis line from MAX_STEP
+    step_file="$copy/una/pattern.py"; grep -q '^MAX_STEP = "' "$step_file" || step_file="$copy/una/benches.py"
+    sed -i "s/^MAX_STEP = \"[0-9]*n\"/MAX_STEP = \"$step\"/" "$step_file"
+    grep -q "^MAX_STEP = \"$step\"" "$step_file" || { echo "numerics_study: MAX_STEP not set in the copy" >&2; exit 1; }
+  fi
   # a fine step takes longer than the benches' guard against a hung run: give the copy 60 minutes
-  sed -i "s/^MINUTES = 30.0 /MINUTES = 60.0 /" "$copy/una/benches.py"
+  minutes_file="$copy/una/bench_common.py"; [ -f "$minutes_file" ] || minutes_file="$copy/una/benches.py"
+  sed -i "s/^MINUTES = 30.0 /MINUTES = 60.0 /" "$minutes_file"
+  grep -q "^MINUTES = 60.0 " "$minutes_file" || { echo "numerics_study: MINUTES not set in the copy" >&2; exit 1; }
   sed -i "s/^minutes = 40$/minutes = 70/" "$copy/signoff/una_sram.toml"
   sed -i "s/^options = \"reltol=1e-3 bypass=[01] klu[^\"]*\"/options = \"reltol=1e-3 bypass=$bypass klu method=$method${extra:+ ${extra//,/ }}\"/" "$copy/signoff/una_sram.toml"
   grep -q "method=$method" "$copy/signoff/una_sram.toml" || { echo "numerics_study: options not set in the copy" >&2; exit 1; }

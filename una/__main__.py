@@ -1,6 +1,7 @@
 """Command line of una: ``python3 -m una COMMAND [ARGS...]``.
 
-Commands (COMMANDS is the dispatch table; a bench command is one more entry):
+Commands (COMMANDS is the dispatch table, gathered from the modules in COMMAND_MODULES: a new
+module with its own COMMANDS is one more entry there):
 
   snm FILE [--single-scale] [--hold A,B] [--read A,B] [--droop A,B]
       Butterfly SNM from an ngspice ``wrdata`` table. A and B are inverter A's and
@@ -13,12 +14,17 @@ Commands (COMMANDS is the dispatch table; a bench command is one more entry):
       droop_hold_snm_mv for the options given, in mV, negative or zero as computed
       for a monostable pair.
 
-  pattern-stim OUTDIR --vdd V [--t0 S] [--probe TEMPLATE] [--supply NAME]
+  pattern-stim OUTDIR [--t0 S] [--probe TEMPLATE] [--supply NAME]
       Writes the specification's pattern (80 cycles, from the inverse checkerboard)
       as OUTDIR/pattern_stim.sp (sources), pattern_ic.sp (.ic of every cell) and
-      pattern_meas.sp (.meas lines), for inspection and for benches to include.
-      TEMPLATE names a cell's storage nodes from {word}, {bit} and {node} (q or qb;
-      default xdut.xcol{bit}.{node}{word}).
+      pattern_meas.sp (every .meas line), levels as {vdd} expressions, for a bench of
+      another instance to include. TEMPLATE names a cell's storage nodes from {word},
+      {bit} and {node} (q or qb; default xdut.xcol{bit}.{node}{word}). The project's
+      own benches include the files that `decks` writes.
+
+  The bench commands (pattern, march, access, trim, assist, butterfly, standby-post: one
+  module each, una/bench_*.py), decks (una/decks.py), sigma-check (una/sigma_check.py)
+  and the figures (una/plot.py).
 
 Errors print ``una: error: MESSAGE`` on stderr and exit 2, with no figure.
 """
@@ -30,9 +36,13 @@ import os
 import sys
 from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
-from .benches import COMMANDS as BENCH_COMMANDS
-from .plot import COMMANDS as PLOT_COMMANDS
+from . import (bench_access, bench_assist, bench_butterfly, bench_march, bench_pattern, bench_standby,
+               bench_trim, decks, plot, sigma_check)
 from .errors import UnaError
+
+# Modules whose COMMANDS join the table, in the order of the usage text.
+COMMAND_MODULES = (bench_pattern, bench_march, bench_access, bench_trim, bench_assist, bench_butterfly,
+                   bench_standby, decks, sigma_check, plot)
 
 
 def _fig(name: str, value: float) -> str:
@@ -114,7 +124,6 @@ def cmd_pattern_stim(argv: Sequence[str]) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m una pattern-stim",
                                  description="write the pattern's sources, .ic and measures")
     ap.add_argument("outdir")
-    ap.add_argument("--vdd", type=float, required=True, help="supply in V (levels, thresholds)")
     ap.add_argument("--t0", type=float, default=0.0, help="idle time before the first cycle, in s (default 0)")
     ap.add_argument("--probe", default=pattern.DEFAULT_TEMPLATE,
                     help="storage node template with {word}, {bit} and {node}")
@@ -124,10 +133,9 @@ def cmd_pattern_stim(argv: Sequence[str]) -> int:
     ops = pattern.checkerboard_ops()
     state = pattern.initial_state()
     texts = {
-        "pattern_stim.sp": pattern.stimulus(ops, args.vdd, args.t0),
-        "pattern_ic.sp": pattern.ic_lines(state, args.vdd, probe),
-        "pattern_meas.sp": pattern.measure_lines(ops, args.vdd, probe, args.t0, state,
-                                                 supply=args.supply),
+        "pattern_stim.sp": pattern.stimulus(ops, args.t0),
+        "pattern_ic.sp": pattern.ic_lines(state, probe),
+        "pattern_meas.sp": pattern.measure_lines(ops, probe, args.t0, state, supply=args.supply),
     }
     try:
         os.makedirs(args.outdir, exist_ok=True)
@@ -148,8 +156,8 @@ COMMANDS: Dict[str, Tuple[Callable[[Sequence[str]], int], str]] = {
     "snm": (cmd_snm, "butterfly SNM from a wrdata table"),
     "pattern-stim": (cmd_pattern_stim, "write the pattern's sources, .ic and measures"),
 }
-COMMANDS.update(BENCH_COMMANDS)
-COMMANDS.update(PLOT_COMMANDS)
+for _module in COMMAND_MODULES:
+    COMMANDS.update(_module.COMMANDS)
 
 
 def _usage() -> str:

@@ -1,4 +1,6 @@
-"""The pattern bench: stimulus, start state, measures and checker.
+"""The cycles of the whole-macro benches: their stimulus, start state and measures as deck text
+(for the includes that `make decks` writes, see una/bench_common.py) and the checker that judges
+a run from its measured values.
 
 It knows the macro only by its pin names (clk, wr_en, a0..a3, din0..din15,
 dout0..dout15), the supply source (vvdd by default) and a probe(word, bit) that
@@ -9,9 +11,10 @@ t0 + k*T .. t0 + (k+1)*T: clk low in its first half (precharge) and high in its
 second half (access). Inputs of cycle k change at t0 + k*T + 1.25 us (mid
 precharge); cycle 0's values hold from t = 0. Every edge is a 50 ns linear ramp
 centred on its nominal time; every pin P is driven as ``vP P_src 0 PWL(...)`` and
-``rP P_src P 100k``. Levels are numbers: 0 and the numeric vdd given to stimulus()
-(the decks are written per point by a command bench, so vdd is known; measure
-thresholds need the number too).
+``rP P_src P 100k``. Levels are written as expressions of the deck's supply
+parameter: 0 and ``{vdd}``, thresholds ``{0.5*vdd}``, so that one generated file
+serves every point (the decks are plain ngspice decks; `make decks` writes their
+generated includes). Times do not depend on the supply and are numbers.
 
 Operations: ("W", word, data16) writes, ("R", word, expected16) reads, ("I",) is
 an idle cycle: the clock stays low, wr_en is 0, address and data hold. In read and
@@ -20,8 +23,9 @@ idle cycles din keeps its last value; wr_en is 1 exactly in write cycles.
 Measures (all ``.meas tran``; names say what they are):
   q0_wW_bB, qb0_wW_bB   v(Q), v(QB) of word W bit B at 10 ns (start check, R8)
   d_cK_bB               v(doutB) 100 ns before clk falls in read cycle K
-  ta_cK_bB              read of 0 in cycle K: clk rise 50% -> doutB fall 50%
-  tclk_cK               write cycle K: time of the clk rise 50%
+  ta_cK_bB              read of 0 in cycle K: clk rise through {0.5*vdd} -> doutB fall
+                        through {0.5*vdd}
+  tclk_cK               write cycle K: time of the clk rise through {0.5*vdd}
   tflip_cK_bB           write cycle K flipping bit B: time when Q crosses QB (in the
                         direction of the write); the write time is tflip - tclk,
                         taken in check() (ngspice's param measures do not survive
@@ -193,10 +197,6 @@ def _t(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _v(x: float) -> str:
-    return f"{x:.6g}"
-
-
 def _check_vdd(vdd: float) -> float:
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
         raise UnaError(f"vdd={vdd!r} is not a positive number")
@@ -234,27 +234,30 @@ def input_levels(ops: Sequence[Op]) -> Dict[str, List[int]]:
     return levels
 
 
-def _pwl(points: List[Tuple[float, float]], level=None) -> str:
-    """PWL text; level maps each value to its text (default: the number)."""
-    level = level or _v
+VDD = "{vdd}"  # a logic 1 in a deck: the supply parameter that signoff's header sets
+HALF_VDD = "{0.5*vdd}"  # the threshold of every time measure: half the supply
+
+
+def _level(v: int) -> str:
+    """A logic level in a deck: 0 stays 0, 1 is the supply parameter {vdd}."""
+    if v not in (0, 1):
+        raise UnaError(f"logic level {v!r} is neither 0 nor 1")
+    return VDD if v else "0"
+
+
+def _pwl(points: List[Tuple[float, int]]) -> str:
+    """PWL text of (time, logic level) points, four to a line."""
     body = []
     for i in range(0, len(points), 4):
-        body.append(" ".join(f"{_t(t)} {level(v)}" for t, v in points[i:i + 4]))
+        body.append(" ".join(f"{_t(t)} {_level(v)}" for t, v in points[i:i + 4]))
     return "PWL(" + "\n+ ".join(body) + ")"
 
 
-def _source(pin: str, points: List[Tuple[float, float]], level=None) -> str:
-    return f"v{pin} {pin}_src 0 {_pwl(points, level)}\nr{pin} {pin}_src {pin} {SOURCE_R}"
+def _source(pin: str, points: List[Tuple[float, int]]) -> str:
+    return f"v{pin} {pin}_src 0 {_pwl(points)}\nr{pin} {pin}_src {pin} {SOURCE_R}"
 
 
-def _symbolic(v: float) -> str:
-    """A logic level of a plain deck: 0 stays 0, 1 becomes the supply parameter {vdd}."""
-    if v not in (0, 1):
-        raise UnaError(f"symbolic level {v!r} is neither 0 nor 1")
-    return "{vdd}" if v else "0"
-
-
-def _edges(start_level: float, changes: List[Tuple[float, float]]) -> List[Tuple[float, float]]:
+def _edges(start_level: int, changes: List[Tuple[float, int]]) -> List[Tuple[float, int]]:
     """PWL points from a start level and (nominal time, new level) changes."""
     pts = [(0.0, start_level)]
     level = start_level
@@ -269,62 +272,68 @@ def _edges(start_level: float, changes: List[Tuple[float, float]]) -> List[Tuple
     return pts
 
 
-def stimulus(ops: Sequence[Op], vdd, t0: float = 0.0) -> str:
+def stimulus(ops: Sequence[Op], t0: float = 0.0) -> str:
     """SPICE text of the input sources: per pin P, ``vP P_src 0 PWL(...)`` and
-    ``rP P_src P 100k``. Levels 0 and vdd: a number, or the string "{vdd}" for a plain deck
-    whose supply is the parameter vdd."""
+    ``rP P_src P 100k``, levels 0 and {vdd}."""
     ops = _check_ops(ops)
-    symbolic = vdd == "{vdd}"
-    level = _symbolic if symbolic else None
-    vdd = 1 if symbolic else _check_vdd(vdd)
     t0 = _check_t0(t0)
     lines = [f"* una pattern stimulus: {len(ops)} cycles of {_t(PERIOD)} s from t0 = {_t(t0)} s,",
              f"* {_t(EDGE)} s edges, inputs change {_t(INPUT_DELAY)} s after clk falls, "
-             f"levels 0 and {'{vdd}' if symbolic else _v(vdd)} V"]
-    clk: List[Tuple[float, float]] = []
+             f"levels 0 and {VDD}"]
+    clk: List[Tuple[float, int]] = []
     for k, op in enumerate(ops):
         if op[0] != "I":
-            clk += [(clock_rise(k, t0), vdd), (clock_fall(k, t0), 0.0)]
-    lines.append(_source("clk", _edges(0.0, clk), level))
+            clk += [(clock_rise(k, t0), 1), (clock_fall(k, t0), 0)]
+    lines.append(_source("clk", _edges(0, clk)))
     for pin, vals in input_levels(ops).items():
-        changes = [(cycle_start(k, t0) + INPUT_DELAY, vals[k] * vdd) for k in range(1, len(vals))]
-        lines.append(_source(pin, _edges(vals[0] * vdd, changes), level))
+        changes = [(cycle_start(k, t0) + INPUT_DELAY, vals[k]) for k in range(1, len(vals))]
+        lines.append(_source(pin, _edges(vals[0], changes)))
     return "\n".join(lines) + "\n"
 
 
-def ic_lines(state, vdd: float, probe: Probe) -> str:
-    """``.ic`` lines setting every cell's Q (= the stored bit) and QB (its inverse)."""
+def ic_lines(state, probe: Probe) -> str:
+    """``.ic`` lines setting every cell's Q (= the stored bit) and QB (its inverse), levels 0 and
+    {vdd}."""
     mem = _check_state(state)
-    vdd = _check_vdd(vdd)
     lines = ["* una start state: Q = stored bit, QB = its inverse"]
     for w in range(WORDS):
         for b in range(BITS):
             qn, qbn = probe(w, b)
-            q = vdd if mem[w][b] else 0.0
-            lines.append(f".ic v({qn})={_v(q)} v({qbn})={_v(vdd - q)}")
+            lines.append(f".ic v({qn})={_level(mem[w][b])} v({qbn})={_level(1 - mem[w][b])}")
     return "\n".join(lines) + "\n"
 
 
-def measure_lines(ops: Sequence[Op], vdd: float, probe: Probe, t0: float = 0.0,
-                  state=None, supply: str = "vvdd") -> str:
-    """The ``.meas tran`` lines of the pattern (see the module's docstring).
-
-    state is the start state that the writes are judged against (default:
-    initial_state()); it decides which reads are of 0 and which write bits flip.
-    """
-    ops = _check_ops(ops)
-    vdd = _check_vdd(vdd)
-    t0 = _check_t0(t0)
-    state = initial_state() if state is None else state
-    reads = expected_reads(ops, state)
-    flipping = flips(ops, state)
-    half = _v(vdd / 2)
+def start_lines(probe: Probe) -> str:
+    """The start-check measures: v(Q) and v(QB) of every cell at 10 ns (q0_wW_bB, qb0_wW_bB)."""
     out = ["* una pattern measures: start state at 10 ns"]
     for w in range(WORDS):
         for b in range(BITS):
             qn, qbn = probe(w, b)
             out.append(f".meas tran q0_w{w}_b{b} find v({qn}) at={_t(START_SAMPLE)}")
             out.append(f".meas tran qb0_w{w}_b{b} find v({qbn}) at={_t(START_SAMPLE)}")
+    return "\n".join(out) + "\n"
+
+
+def average_line(ops: Sequence[Op], t0: float = 0.0, supply: str = "vvdd") -> str:
+    """The measure of the average supply current over the pattern (ivdd_avg)."""
+    ops = _check_ops(ops)
+    t0 = _check_t0(t0)
+    return f".meas tran ivdd_avg avg i({supply}) from={_t(t0)} to={_t(pattern_end(ops, t0))}\n"
+
+
+def cycle_lines(ops: Sequence[Op], probe: Probe, t0: float = 0.0, state=None) -> str:
+    """The per-cycle ``.meas tran`` lines of the pattern: d_cK_bB and ta_cK_bB of every read,
+    tclk_cK and tflip_cK_bB of every write that flips a bit (see the module's docstring).
+
+    state is the start state that the writes are judged against (default: initial_state());
+    it decides which reads are of 0 and which write bits flip.
+    """
+    ops = _check_ops(ops)
+    t0 = _check_t0(t0)
+    state = initial_state() if state is None else state
+    reads = expected_reads(ops, state)
+    flipping = flips(ops, state)
+    out = []
     for k, op in enumerate(ops):
         td = _t(clock_rise(k, t0) - SEARCH_LEAD)
         if op[0] == "R":
@@ -334,18 +343,24 @@ def measure_lines(ops: Sequence[Op], vdd: float, probe: Probe, t0: float = 0.0,
                 out.append(f".meas tran d_c{k}_b{b} find v(dout{b}) at={at}")
             for b in range(BITS):
                 if reads[k][b] == 0:
-                    out.append(f".meas tran ta_c{k}_b{b} trig v(clk) val={half} rise=1 td={td}"
-                               f" targ v(dout{b}) val={half} fall=1 td={td}")
+                    out.append(f".meas tran ta_c{k}_b{b} trig v(clk) val={HALF_VDD} rise=1 td={td}"
+                               f" targ v(dout{b}) val={HALF_VDD} fall=1 td={td}")
         elif op[0] == "W" and flipping[k]:
             out.append(f"* cycle {k}: write word {op[1]}")
-            out.append(f".meas tran tclk_c{k} when v(clk)={half} rise=1 td={td}")
+            out.append(f".meas tran tclk_c{k} when v(clk)={HALF_VDD} rise=1 td={td}")
             new = _bits(op[2])
             for b in flipping[k]:
                 qn, qbn = probe(op[1], b)
                 edge = "rise" if new[b] else "fall"
                 out.append(f".meas tran tflip_c{k}_b{b} when v({qn})=v({qbn}) {edge}=1 td={td}")
-    out.append(f".meas tran ivdd_avg avg i({supply}) from={_t(t0)} to={_t(pattern_end(ops, t0))}")
     return "\n".join(out) + "\n"
+
+
+def measure_lines(ops: Sequence[Op], probe: Probe, t0: float = 0.0, state=None,
+                  supply: str = "vvdd") -> str:
+    """Every ``.meas tran`` line of the pattern: the start check, the per-cycle measures and the
+    average supply current (see the module's docstring)."""
+    return start_lines(probe) + cycle_lines(ops, probe, t0, state) + average_line(ops, t0, supply)
 
 
 # ---------------------------------------------------------------- checker

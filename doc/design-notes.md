@@ -135,7 +135,7 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
   gave "0" at fs (signoff refused the row: nothing showed that mismatch acts) and "-0.0" minima
   elsewhere. Fix: a BL sweep of a whole cell in the write phase on the write-phase rails (BL from 0
   up writing 1, from vdd down writing 0); the margin is how far BL may stay from its rail and still
-  flip the cell (benches/butterfly.sp, una.benches.write_margin).
+  flip the cell (benches/butterfly.sp, una.bench_butterfly.write_margin).
 - **Reads of 0 that never came in their cycle printed an access time of 2.4 us** (the window that the
   checker puts in for a missing access) in the pattern bench at ff 70 C 0.45 V, fs 70 C and sf 0 C, and
   a target search that ran into a later cycle printed 13.3 us. Fix: una.pattern counts such reads as

@@ -6,7 +6,7 @@ not yet (why). The later cases (1..5, R10..R14) are in doc/design_review.rst.
 
 | finding | what covers it here | status |
 |---|---|---|
-| R1 columns writing 0 load hd_bias | una_wdrv: the assist follows din per column (virgnd to hd_bias only in a cycle that writes a 1 in that column; no virVDD assist, doc/design_review.rst case 4). The access bench writes a lone 1 over zeros, all ones over zeros, a lone 0 over ones and all zeros (una/benches.py `access_case`); the trim bench writes a lone 1 over zeros, 0xFFFF over an all-0 array, a lone 0 over ones and 0x0000 over ones (`trim_case`) and prints virgnd_mv, its spread and peak from every written column | covered; virgnd_write misses at some points (signoff/pending) |
+| R1 columns writing 0 load hd_bias | una_wdrv: the assist follows din per column (virgnd to hd_bias only in a cycle that writes a 1 in that column; no virVDD assist, doc/design_review.rst case 4). The access bench writes a lone 1 over zeros, all ones over zeros, a lone 0 over ones and all zeros (una/bench_access.py `access_case`); the trim bench writes a lone 1 over zeros, 0xFFFF over an all-0 array, a lone 0 over ones and 0x0000 over ones (una/bench_trim.py `trim_case`) and prints virgnd_mv, its spread and peak from every written column | covered; virgnd_write misses at some points (signoff/pending) |
 | R2 read through the TG's NMOS alone | una_predec keeps WLN at vdd in reads and pulls it below vss only in the write phase; the butterfly bench's read curves have WL = vdd, WLN = vdd (benches/butterfly.sp); the pattern and column benches run at sf and fs at 0 C in the corner rows | covered |
 | R3 generator settled before the WL opens | una_predec: gen_en is buffered wr_en, not clocked; una_hdbias keeps its level in standby (always-on keeper slice, 6.3 pF reservoir); the trim bench prints settle_us (from wr_en) and settle_margin_us (to WL 50%) for the first write after a stopped clock, only where hd_bias ends inside 70..110 mV (case 5) | covered by generator_startup (locked) and the project row settle_before_wl; both pending where they miss |
 | R4 hd_vdd generated, droop bounded | superseded: with the TG overdriven in the write phase a virVDD droop breaks the write of 0 at the cold corners and helps nothing (doc/design_review.rst, case 4); the pull-ups sit on vdd and no hd_vdd is made. The butterfly still prints droop_hold_snm_mv, the hold SNM of the unselected cells of a column writing 1 (virgnd at hd_bias) and of one writing 0 | covered (by the change of architecture) |
