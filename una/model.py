@@ -33,7 +33,7 @@ import subprocess
 from pathlib import Path
 from typing import Dict, List, Sequence, Tuple
 
-from . import benches, pattern, spice
+from . import bench_access, bench_common, pattern, spice
 from .corner import Paths, Point
 from .errors import UnaError
 
@@ -190,10 +190,9 @@ def run_model(point: Point, paths: Paths, params: Dict[str, float]) -> Dict[str,
 
 def transistor_access(point: Point, paths: Paths) -> Tuple[float, float, int]:
     """(read_access_us, write_time_us, code) of the access bench at the point, as `una access`."""
-    code = benches.search_trim(point, paths).code
-    ops, state = benches.access_case()
-    result = spice.run(benches.macro_deck(point, paths, "access", code, ops, state), paths.folder, "access",
-                       minutes=benches.MINUTES)
+    code = bench_common.search_trim(point, paths).code
+    ops, state = bench_access.access_case()
+    result = bench_common.run_bench(point, paths, "access", code)
     report = pattern.check(ops, state, result.values, point.vdd)
     missing = [str(e) for e in report.errors if e.kind != "data"] + [str(e) for e in report.write_errors]
     if missing or report.access_failures or report.read_access_us is None:
@@ -230,8 +229,8 @@ def cmd_model(argv: Sequence[str]) -> int:
                     "transistor_read_access_us": transistors, "transistor_write_time_us": write_t,
                     "write_time_error_pct": 100.0 * abs(model["model_write_time_us"] - write_t) / write_t,
                     "read_access_error_pct": error})
-    benches.say(figures)
-    return benches.flush()
+    bench_common.say(figures)
+    return bench_common.flush()
 
 
 COMMANDS = {"model": (cmd_model, "the model bench: model against transistors, read access")}
