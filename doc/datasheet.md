@@ -111,4 +111,20 @@ At four of the five processes the search ends at code 0, the end of the range: t
 66.7..127.9 mV over the 20 points [A]). virGND with the held code against temperature is plotted in
 section 8.
 
-<!-- section 3..8 follow -->
+## 3. Changes from the published cell, and why
+
+una-sram keeps the Zhai et al. (2008) cell's topology (cross-coupled pair on per-column virtual
+rails, one TG to a single bitline that swings rail to rail, no sense amplifier, a din-following
+write assist) and changes six things for this kit at 0.45..0.55 V. Each change is listed with the
+figure that decided it; the design notes (doc/design-notes.md) hold every failure behind them.
+
+| change | published cell | una-sram | measured reason |
+|---|---|---|---|
+| read path | read through the full TG | read through the TG's NMOS alone: WLN stays at vdd in reads [R2] | the read of 0 through the TG's PMOS is the same fight as an unassisted write of 1, and the PMOS/NMOS current ratio moves 30..170x between sf and fs at 0 C 0.45 V, more than the about 33x that 82 mV of virGND buys (the design review, R2); the kit's P/N ratio moves about 3,500x between sf 0 C and fs 0 C (device sweeps, design notes). With the NMOS-only read the lowest read SNM over 40 seeds is 59.9 mV at sf 0 C 0.45 V [A] |
+| TG PMOS | sized with the NMOS for the write | 0.42/2.0, small and long | 15 off TG PMOS leak into BL: 15 x 0.6 nA at fs 70 C 0.45 V with 0.42/2.0, against 193 nA with the first cut's 0.84/0.7, which lost every cell storing 0 there [R10]; 0.84/0.5 leaked 14 nA a cell at ff 70 C, 4 uA for an all-0 array against the 3 uA standby limit |
+| write overdrive | WL and WLN at the rails | in the write phase the addressed row's WL is bootstrapped above vdd and WLN below vss (0.775 V and -0.310 V at tt 0 C 0.45 V [M]) | without it, the write of 1 at sf 0 C stalls with Q at 0.094 V (ideal BL), and the corner study of the overdrive counted 8 of 40 writes failing over the 20 points with no overdrive against 6 with 200 mV both ways (the word-line overdrive study, section 1); the write of 1 flips at sf 0 C only from about 0.3 V of overdrive, where the boosted NMOS carries it |
+| write assist | virGND raised and virVDD lowered | din-following virGND assist only: a column writing 1 takes virgnd to hd_bias; a column writing 0 keeps its rails [R1] | columns writing 0 must not load hd_bias (the design review, R1); a virVDD droop of 75 mV made the write of 0 fail at ss 0 C and sf 0 C once the TG is overdriven, 50 mV at sf 0 C, while no droop wrote both (0.27 and 1.08 us): QB must rise through a pull-up sourced by the drooped rail, and Q falls through the overdriven TG in 20 ns, so the droop helps nothing (doc/design_review.rst, case 4) |
+| generated hd_vdd | virVDD level | none: the pull-ups sit on vdd, so no hd_vdd is generated; hd_bias alone is generated, trimmed, from replicas of the cell's pull-down | the virVDD droop was removed (row above); hd_bias is a ratio of like lvt devices in weak inversion, Vt ln(1 + S1/S2), free of Vth and vdd to first order, with a 3-bit trim (section 2) |
+| devices | the paper's 130 nm process, 180..200 mV | nfet_01v8_lvt and pfet_01v8_lvt throughout the slow path, 0.45..0.55 V | standard-Vt PMOS gives nA at best at 0.45 V; the lvt PMOS at L = 0.35 um is a leaky bin (99 nA off at ff 70 C 0.55 V against 7.2 nA at L = 0.5), so no lvt PMOS at L = 0.35 holds a node off; the lvt NMOS is weakest at L = 0.15 um (0.76 nA at ss 0 C against 20 nA at L = 0.5) (device sweeps, design notes). The macro was not run below 0.40 V: 0.45 V is the specification's lowest supply, and 0.40 V its stretch row (pattern_0v40: 0 bit errors at tt [A]) |
+
+<!-- section 4 follows -->

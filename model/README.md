@@ -34,25 +34,32 @@ in the header of una_model_check.sv.
     t_read  = T_WL_NS + t_bl + T_BUF_NS
     t_bl    = C_BL_FF * (VDD_V - V_TRIP_V) / I_READ_NA        fF * V / nA = us (x 1000 -> ns)
     t_write = T_WLW_NS + T_FLIP_NS
-    written only if  t_write < clk-high time  and  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS + T_FLIP_NS
+    written only if  t_write < clk-high time
+    settled (reported)  <=>  T_SETTLE_NS <= T_SETUP_NS + T_WLW_NS + T_FLIP_NS
 
-The last condition: the generator starts when wr_en rises, at least T_SETUP_NS (1 us) before clk,
-and the WL opens T_WLW_NS after clk; the levels must have settled by then. A net read current that
-is not positive, or V_TRIP_V at or above VDD_V, never completes a read.
+The settling condition: the generator starts when wr_en rises, at least T_SETUP_NS (1 us) before
+clk, and T_FLIP_NS is measured on settled levels, so it holds if they have settled by the flip. The
+model reports the condition and does not change the write on it: a level still moving changes the
+flip time, not the data, and the transistors' own row (generator_startup) holds the settling. A net
+read current that is not positive, or V_TRIP_V at or above VDD_V, never completes a read.
 
 ## Parameters and the block simulation that gives each
 
-| parameter | unit | meaning | from |
+The model bench (`python3 -m una model`, una/model.py; bench `model` in signoff/una_sram.toml) runs
+these block simulations at the sign-off point, on signoff's header and netlist (the column
+extracted), and passes the results to tb_una_sram with -P:
+
+| parameter | unit | meaning | block simulation |
 |---|---|---|---|
-| VDD_V | V | supply | the corner |
-| T_WL_NS | ns | clk 50% to WL 50%, read | una_predec, read cycle (predecoder bench) |
-| T_WLW_NS | ns | clk 50% to WL 50%, write | una_predec, write cycle (predecoder bench) |
-| I_READ_NA | nA | net read current: the cell's read current through the TG's NMOS less the leakage of the 15 off TGs and the keeper's current, over the BL swing vdd to V_TRIP_V (the equation is exact for its harmonic mean over that swing) | una_bitcell with una_colpre on the column's BL |
-| C_BL_FF | fF | BL capacitance | the extracted una_column |
-| V_TRIP_V | V | trip point of the high-trip inverter | una_colpre, DC |
-| T_BUF_NS | ns | BL at the trip point to dout 50%, 20 fF load | una_colpre, transient |
-| T_SETTLE_NS | ns | wr_en rising to hd_bias and hd_vdd within 10 mV, from a stopped clock | una_hdbias start-up (generator bench) |
-| T_FLIP_NS | ns | WL 50% to the written cell's Q/QB crossing on the assisted rails | una_bitcell with una_wdrv and una_hdbias |
+| VDD_V | V | supply | the point |
+| T_WL_NS | ns | the WL's effective opening in a read: clk 50% to the time at which a WL stepped to vdd would have drawn the charge that the read cell drew by 4.9 us (in subthreshold the cell's current follows its WL exponentially, so WL at 50% opens little) | benches/model_predec.sp: una_predec with row 5 of real cells, the 16 columns' una_colpre and una_wdrv, column 0's BL held at vdd |
+| T_WLW_NS | ns | clk 50% to WL 50%, write | benches/model_predec.sp, write cycle |
+| T_FLIP_NS | ns | WL 50% to the written cell's Q/QB crossing, writing 1 on the assist rail (hd_bias held at 90 mV) | benches/model_predec.sp, write cycle, column 1 |
+| I_READ_NA | nA | net read current: what the column draws from BL in the hardest read of 0 (the cell's read current less the leakage of the 15 off TGs storing 1, the keeper, precharge and write driver), as the harmonic mean over the swing from vdd to V_TRIP_V, so that t_bl is exact for that current-voltage curve | benches/model_column.sp: the extracted una_column, BL swept by a bench source, DC |
+| C_BL_FF | fF | BL capacitance at 0.8 vdd | benches/model_column.sp, AC at 1 MHz |
+| V_TRIP_V | V | BL level at which dout crosses vdd/2 | benches/model_column.sp, DC |
+| T_BUF_NS | ns | BL at V_TRIP_V to dout 50% (20 fF), BL ramped at the read's rate | benches/model_buffer.sp: the extracted una_column |
+| T_SETTLE_NS | ns | gen_en rising to hd_bias within 10 mV of its final level, cold generator, held code | benches/hdbias.sp (settle_us) |
 | T_SETUP_NS, T_HOLD_NS | ns | input setup and hold, 1000 each | architecture |
 
 The benches' defaults are placeholders with no measured meaning; the caller gives the values. The
