@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim butterfly trim column model model-check model-march model-random test pytest signoff decks
+.PHONY: sim butterfly compare-6t trim column model model-check model-march model-random test pytest signoff decks
 
 include layout/column.mk
 
@@ -22,6 +22,16 @@ sim: column-layout
 butterfly: column-layout
 	signoff sim $(CONFIG) butterfly --corner $(CORNER) --samples $(SAMPLES) $(AT)
 	$(PYTHON) -m una plot-butterfly --out doc/butterfly.png build/signoff/una_sram.sim.butterfly/spec/butterfly
+
+## make compare-6t: una_bitcell against a standard 6T cell of the same device sizes (benches/compare_6t.sp)
+## at tt 27 C, sf 0 C and fs 70 C, 0.45 V, and doc/compare_6t.png from the tt run (doc/compare_6t.md).
+CMP6T := build/signoff/compare6t
+compare-6t:
+	signoff sim $(CONFIG) compare6t --corner tt --at vdd=0.45 --at temp=27 --out $(CMP6T)_tt
+	signoff sim $(CONFIG) compare6t --corner sf --at vdd=0.45 --at temp=0 --out $(CMP6T)_sf
+	signoff sim $(CONFIG) compare6t --corner fs --at vdd=0.45 --at temp=70 --out $(CMP6T)_fs
+	$(PYTHON) -m una plot-compare-6t --out doc/compare_6t.png $(CMP6T)_tt/spec/compare6t/tt_temp_27.0_vdd_0.45 \
+	  --title "una_bitcell against a standard 6T cell of the same sizes, tt 0.45 V 27 C (make compare-6t, $$(date -u +%F))"
 
 ## make trim: the code for each process at 27 C and 0.5 V, then held over supply and temperature.
 trim: column-layout

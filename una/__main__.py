@@ -33,6 +33,7 @@ from typing import Callable, Dict, List, Optional, Sequence, Tuple
 from .benches import COMMANDS as BENCH_COMMANDS
 from .plot import COMMANDS as PLOT_COMMANDS
 from .model import COMMANDS as MODEL_COMMANDS
+from .compare_6t import COMMANDS as COMPARE_COMMANDS
 from .errors import UnaError
 
 
@@ -152,6 +153,7 @@ COMMANDS: Dict[str, Tuple[Callable[[Sequence[str]], int], str]] = {
 COMMANDS.update(BENCH_COMMANDS)
 COMMANDS.update(PLOT_COMMANDS)
 COMMANDS.update(MODEL_COMMANDS)
+COMMANDS.update(COMPARE_COMMANDS)
 
 
 def _usage() -> str:

@@ -99,7 +99,8 @@ The whole [A] took 91 min 23 s of wall time on 8 cores (doc/runtimes.md), over t
 Also: `make column` (the column drawn by layout/una_column.tcl, signoff's DRC, LVS and extraction,
 doc/column_layout.png, then the pattern on the extracted column), `make butterfly` (hold and read
 curves over 40 mismatch seeds, doc/butterfly.png), `make trim` (the code of each process at 27 C and
-0.5 V, held over supply and temperature), `tools/crossings.sh` (the crossing runs of doc/crossings.md),
+0.5 V, held over supply and temperature), `make compare-6t` (the cell against a standard 6T cell of
+the same device sizes at three points, doc/compare_6t.md and doc/compare_6t.png), `tools/crossings.sh` (the crossing runs of doc/crossings.md),
 `tools/numerics_study.sh` (doc/numerics.md). `make model` says that the model is not built yet and
 exits non-zero.
 
