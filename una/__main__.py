@@ -37,12 +37,12 @@ import sys
 from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
 from . import (bench_access, bench_assist, bench_butterfly, bench_march, bench_pattern, bench_standby,
-               bench_trim, datasheet, decks, model, plot, plot_datasheet, sigma_check)
+               bench_trim, compare_6t, datasheet, decks, model, plot, plot_datasheet, sigma_check)
 from .errors import UnaError
 
 # Modules whose COMMANDS join the table, in the order of the usage text.
 COMMAND_MODULES = (bench_pattern, bench_march, bench_access, bench_trim, bench_assist, bench_butterfly,
-                   bench_standby, model, decks, sigma_check, plot, plot_datasheet, datasheet)
+                   bench_standby, model, compare_6t, decks, sigma_check, plot, plot_datasheet, datasheet)
 
 
 def _fig(name: str, value: float) -> str:
