@@ -12,7 +12,12 @@
 *   2. ac, 1 MHz, BL held at 0.8 vdd (inside the read's swing): the BL capacitance from the
 *      imaginary part of the source's current, c_bl = Im(i) / (2 pi f): the extracted wiring, the 32
 *      TG junctions, keeper, precharge, write driver and read inverter gate.
-* Printed: vdd_v, v_trip_v, c_bl_ff, i_net_vdd_na (BL at vdd), i_net_trip_na (BL at v_trip). una/
+*   3. ac, 1 MHz, every control at its read level: the capacitance that one extracted column puts
+*      on WL5, WLN5, pre_b, wph, wph_b and gen_en (c_<line>_col_ff), and that the schematic slice
+*      puts on the same lines (c_<line>_sch_ff). The difference is the column's wiring, which
+*      benches/model_predec.sp adds to its schematic loads (una/ passes it as .param).
+* Printed: vdd_v, v_trip_v, c_bl_ff, i_net_vdd_na (BL at vdd), i_net_trip_na (BL at v_trip), the
+* twelve control-line capacitances. una/
 * (python3 -m una model) integrates the table for the effective read current of the swing.
 vvdd vdd 0 {vdd}
 vref vref 0 {vdd}
@@ -26,11 +31,29 @@ vhdg hd_gate 0 0
 vwl5 wl5 0 {vdd}
 vwloff wloff 0 0
 vwln wln 0 {vdd}
+vwln5 wln5 0 {vdd}
 xcol wloff wloff wloff wloff wloff wl5 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ wln wln wln wln wln wln wln wln wln wln wln wln wln wln wln wln
++ wln wln wln wln wln wln5 wln wln wln wln wln wln wln wln wln wln
 + pre_b wph wph_b gen_en din dout hd_bias hd_gate vdd 0 una_column
 cdout dout 0 20f
 vbl xcol.bl 0 dc 0 ac 0
+* A slice of the column's leaf schematics for reference (one una_bitcell storing 0, una_colpre,
+* una_wdrv), each control on its own source at the column's levels: the loads that
+* benches/model_predec.sp puts on the predecoder are these schematics, and the extracted column
+* adds its wiring to each line (step 3 below).
+vblr blr 0 {vdd}
+vwl5r wl5r 0 {vdd}
+vwlnr wlnr 0 {vdd}
+vprer prer 0 {vdd}
+vwphr wphr 0 0
+vwphbr wphbr 0 {vdd}
+vgenr genr 0 0
+vdinr dinr 0 0
+xrc blr wl5r wlnr qr qbr vgr vdd 0 una_bitcell
+xrp blr prer doutr vdd 0 una_colpre
+xrw dinr wphr wphbr genr blr vgr hd_bias hd_gate vdd 0 una_wdrv
+cdoutr doutr 0 20f
+.nodeset v(qr)=0 v(qbr)={vdd}
 * Start state for the first sweep point (BL = 0): word 5 stores 0, the others 1.
 .nodeset v(xcol.q0)={vdd} v(xcol.qb0)=0 v(xcol.q1)={vdd} v(xcol.qb1)=0 v(xcol.q2)={vdd} v(xcol.qb2)=0
 .nodeset v(xcol.q3)={vdd} v(xcol.qb3)=0 v(xcol.q4)={vdd} v(xcol.qb4)=0 v(xcol.q5)=0 v(xcol.qb5)={vdd}
@@ -62,4 +85,66 @@ alter vbl ac = 1
 ac lin 1 1meg 1meg
 let c_bl_ff = -imag(i(vbl)) / (2 * 3.14159265358979 * 1e6) * 1e15
 print c_bl_ff
+alter vbl ac = 0
+alter vbl dc = $vddv
+alter vwl5 ac = 1
+ac lin 1 1meg 1meg
+let c_wl_col_ff = -imag(i(vwl5)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wl_col_ff
+alter vwl5 ac = 0
+alter vwl5r ac = 1
+ac lin 1 1meg 1meg
+let c_wl_sch_ff = -imag(i(vwl5r)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wl_sch_ff
+alter vwl5r ac = 0
+alter vwln5 ac = 1
+ac lin 1 1meg 1meg
+let c_wln_col_ff = -imag(i(vwln5)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wln_col_ff
+alter vwln5 ac = 0
+alter vwlnr ac = 1
+ac lin 1 1meg 1meg
+let c_wln_sch_ff = -imag(i(vwlnr)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wln_sch_ff
+alter vwlnr ac = 0
+alter vpre ac = 1
+ac lin 1 1meg 1meg
+let c_pre_col_ff = -imag(i(vpre)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_pre_col_ff
+alter vpre ac = 0
+alter vprer ac = 1
+ac lin 1 1meg 1meg
+let c_pre_sch_ff = -imag(i(vprer)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_pre_sch_ff
+alter vprer ac = 0
+alter vwph ac = 1
+ac lin 1 1meg 1meg
+let c_wph_col_ff = -imag(i(vwph)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wph_col_ff
+alter vwph ac = 0
+alter vwphr ac = 1
+ac lin 1 1meg 1meg
+let c_wph_sch_ff = -imag(i(vwphr)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wph_sch_ff
+alter vwphr ac = 0
+alter vwphb ac = 1
+ac lin 1 1meg 1meg
+let c_wphb_col_ff = -imag(i(vwphb)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wphb_col_ff
+alter vwphb ac = 0
+alter vwphbr ac = 1
+ac lin 1 1meg 1meg
+let c_wphb_sch_ff = -imag(i(vwphbr)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_wphb_sch_ff
+alter vwphbr ac = 0
+alter vgen ac = 1
+ac lin 1 1meg 1meg
+let c_gen_col_ff = -imag(i(vgen)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_gen_col_ff
+alter vgen ac = 0
+alter vgenr ac = 1
+ac lin 1 1meg 1meg
+let c_gen_sch_ff = -imag(i(vgenr)) / (2 * 3.14159265358979 * 1e6) * 1e15
+print c_gen_sch_ff
+alter vgenr ac = 0
 .endc

@@ -4,11 +4,13 @@ model_read_access, figure model.read_access_error_pct).
 At the sign-off point (SIGNOFF_* variables, nominal devices):
   1. Block simulations give the model's parameters, each on the blocks it names (signoff's header
      and netlist, the column extracted):
-       benches/model_predec.sp  una_predec: clk-to-WL delay in a read (t_wl) and a write (t_wlw),
-                                the written cell's flip after its WL (t_flip);
        benches/model_column.sp  the extracted column: the net current that BL sees in the hardest
                                 read of 0, i_net(V) over the swing, the read buffer's trip point
-                                v_trip and the BL capacitance c_bl;
+                                v_trip, the BL capacitance c_bl, and what the drawn column puts on
+                                each control line against its leaf schematics;
+       benches/model_predec.sp  una_predec on those loads: the WL's effective opening in a read
+                                (t_wl) and its delay in a write (t_wlw), the written cell's flip
+                                after its WL (t_flip);
        benches/model_buffer.sp  the extracted column's read buffer on a BL ramp at the read's rate:
                                 the delay from BL at v_trip to dout at vdd/2 (t_buf);
        benches/hdbias.sp        una_hdbias at the held code: its settling after gen_en (t_settle).
@@ -71,8 +73,22 @@ def _deck(point: Point, paths: Paths, name: str, params: Dict[str, float] | None
                          f"una-sram {name} at {point.corner}: {point.process} {point.vdd:g} V {point.temp:g} C")
 
 
-def predec_params(point: Point, paths: Paths) -> Dict[str, float]:
-    result = spice.run(_deck(point, paths, "model_predec"), paths.folder, "model_predec", minutes=MINUTES)
+LINES = ("wl", "wln", "pre", "wph", "wphb", "gen")
+
+
+def line_loads(column: Dict[str, float]) -> Dict[str, float]:
+    """The .param values of benches/model_predec.sp (farads) from the capacitances model_column.sp
+    measured (fF): a column's wiring on each control line (extracted less schematic, at least 0),
+    and an unselected row's 16 extracted columns on its WL and WLN."""
+    loads = {f"c_{n}_x": max(0.0, column[f"c_{n}_col_ff"] - column[f"c_{n}_sch_ff"]) * 1e-15 for n in LINES}
+    loads["c_wl_row"] = 16 * column["c_wl_col_ff"] * 1e-15
+    loads["c_wln_row"] = 16 * column["c_wln_col_ff"] * 1e-15
+    return loads
+
+
+def predec_params(point: Point, paths: Paths, column: Dict[str, float]) -> Dict[str, float]:
+    deck = _deck(point, paths, "model_predec", line_loads(column))
+    result = spice.run(deck, paths.folder, "model_predec", minutes=MINUTES)
     out = result.require(["t_wl_eff_ns", "t_wl_read_ns", "t_wl_write_ns", "t_wl_rise_read_ns", "wl_write_v", "wln_write_v",
                           "t_flip_ns"])
     if out["t_wl_eff_ns"] <= 0 or out["t_wl_read_ns"] <= 0 or out["t_wl_write_ns"] <= 0 or out["t_flip_ns"] <= 0:
@@ -129,7 +145,8 @@ def read_dc_table(path: Path, vdd: float) -> List[Tuple[float, float]]:
 
 def column_params(point: Point, paths: Paths) -> Dict[str, float]:
     result = spice.run(_deck(point, paths, "model_column"), paths.folder, "model_column", minutes=MINUTES)
-    out = result.require(["v_trip_v", "c_bl_ff", "i_net_vdd_na", "i_net_trip_na"])
+    out = result.require(["v_trip_v", "c_bl_ff", "i_net_vdd_na", "i_net_trip_na"]
+                         + [f"c_{n}_{w}_ff" for n in LINES for w in ("col", "sch")])
     table = read_dc_table(Path(paths.folder) / "model_column_dc.dat", point.vdd)
     out["i_read_na"] = effective_current(table, point.vdd, out["v_trip_v"]) * 1e9
     if not out["c_bl_ff"] > 0:
@@ -209,8 +226,8 @@ def cmd_model(argv: Sequence[str]) -> int:
     if point.mismatch:
         raise UnaError("the model bench runs on nominal devices (no samples)")
     transistors, write_t, code = transistor_access(point, paths)
-    pre = predec_params(point, paths)
     col = column_params(point, paths)
+    pre = predec_params(point, paths, col)
     buf = buffer_params(point, paths, col)
     gen = generator_params(point, paths, code)
     params = {
