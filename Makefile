@@ -62,16 +62,21 @@ model: model-check column-layout
 model-check:
 	$(MAKE) -C model check
 
-## make model-march: March C- on the model over every word, address-unique data (build/model/march.log).
-model-march:
-	$(MAKE) -C model march
-
+## make model-march: March C- on the model over every word, address-unique data (build/model/march.log);
 ## make model-random: 100000 random read/write cycles on the model, fixed seed (build/model/random.log).
-model-random:
-	$(MAKE) -C model random
+## MODEL_RUN=FOLDER takes the model's parameters from a model bench run's point folder (the block
+## simulations of that point), e.g. build/signoff/una_sram.sim.model/spec/model/tt_temp_0_vdd_0.45.
+MODEL_PARAMS = $(if $(MODEL_RUN),$(shell $(PYTHON) -m una model-params $(MODEL_RUN) || echo MODEL_RUN_FAILED))
+model-march:
+	@test "$(findstring MODEL_RUN_FAILED,$(MODEL_PARAMS))" = "" || { echo "make: no parameters from $(MODEL_RUN)" >&2; exit 1; }
+	$(MAKE) -C model march PARAMS="$(MODEL_PARAMS)"
 
-## make test: the Python tests, then the sign-off run; only SIGNOFF PASS is signed off.
-test: pytest signoff
+model-random:
+	@test "$(findstring MODEL_RUN_FAILED,$(MODEL_PARAMS))" = "" || { echo "make: no parameters from $(MODEL_RUN)" >&2; exit 1; }
+	$(MAKE) -C model random PARAMS="$(MODEL_PARAMS)"
+
+## make test: the Python tests, the model's own benches, then the sign-off run; only SIGNOFF PASS is signed off.
+test: pytest model-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -250,4 +250,26 @@ def cmd_model(argv: Sequence[str]) -> int:
     return bench_common.flush()
 
 
-COMMANDS = {"model": (cmd_model, "the model bench: model against transistors, read access")}
+PARAM_NAMES = ("VDD_V", "C_BL_FF", "I_READ_NA", "V_TRIP_V", "T_WL_NS", "T_BUF_NS", "T_WLW_NS", "T_FLIP_NS",
+               "T_SETTLE_NS")
+
+
+def cmd_model_params(argv: Sequence[str]) -> int:
+    """NAME=VALUE for model/Makefile's PARAMS, from the command.log of a model bench run."""
+    if len(argv) != 1:
+        raise UnaError("usage: python3 -m una model-params RUNFOLDER (a model bench point's folder)")
+    log = Path(argv[0]) / "command.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise UnaError(f"cannot read {log}: {error.strerror}") from None
+    figures = spice.parse_log("\n".join(line for line in text.splitlines() if not line.startswith("una: ")))
+    if "una: error" in text:
+        raise UnaError(f"{log}: the model bench failed there, so it gave no parameters")
+    values = figures.require([f"param_{name.lower()}" for name in PARAM_NAMES])
+    print(" ".join(f"{name}={values[f'param_{name.lower()}']:.6g}" for name in PARAM_NAMES))
+    return 0
+
+
+COMMANDS = {"model": (cmd_model, "the model bench: model against transistors, read access"),
+            "model-params": (cmd_model_params, "the model's parameters from a model bench run, for make model-march")}

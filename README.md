@@ -12,6 +12,10 @@ in Magic and every macro bench simulates it extracted; the predecoder and the ge
 schematics. It works at the typical corner and at most corner points; the slow-NMOS cold corners and
 fs 70 C still miss through the predecoder (signoff/pending, doc/design-notes.md).
 
+The datasheet, doc/datasheet.md, holds the design, its timing, the changes from the published cell
+with their measured reasons, the comparison with a standard 6T cell, every row at every point, the
+real-number model and the curves.
+
 ## Block diagram
 
 ```
@@ -48,7 +52,9 @@ signoff/una_sram.toml`) on a clean clone of commit 9146564 with an empty HOME, 2
 column, C only; una_predec, una_hdbias and, in the butterfly, una_bitcell as **schematics**);
 **[P]** the predecoder's block bench (benches/predec.sp, schematic array) on the same una_predec,
 `signoff sim signoff/una_sram.toml predec` at the points named (doc/design-notes.md);
-**[C]** the crossing runs of doc/crossings.md. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
+**[C]** the crossing runs of doc/crossings.md; **[M]** the model bench at the 20 points of
+model_read_access, `signoff sim signoff/una_sram.toml model --corner tt,ss,ff,sf,fs` (2026-12-24,
+on the circuits of [A]; doc/datasheet.md, section 6). Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
 OPEN for both configurations (exit 0), every miss in signoff/pending. In signoff/una_column.toml
 signoff fails the column's rows while una_predec and una_hdbias have no layout; the table gives
 each row's own figure on that netlist.
@@ -73,7 +79,7 @@ each row's own figure on that netlist.
 | pattern at 0.40 V (pattern_0v40, stretch) | 0 | 0 bits at tt 0.40 V [A] | | met (stretch) |
 | assisted against held write (assist_speedup, stretch) | >= 2x | 1.58x [A] | | missed (stretch) |
 | virGND at the untrimmed code (virgnd_untrimmed, reported) | none | | 66.7..127.9 mV over the 20 points [A] | reported |
-| model read access (model_read_access) | <= 20 % | not built | | pending (model) |
+| model read access against the transistors (model_read_access) | <= 20 % | MODEL_TT | MODEL_ALL | MODEL_STATUS |
 
 The butterfly's write-phase levels (WL above vdd / WLN below vss, 3.5 us into the write, mean of 40
 seeds [A]): tt 0 C 197 / 273 mV, tt 70 C 289 / 254, ff 0 C 302 / 279, ff 70 C 81 / 191, ss 70 C
@@ -101,8 +107,13 @@ doc/column_layout.png, then the pattern on the extracted column), `make butterfl
 curves over 40 mismatch seeds, doc/butterfly.png), `make trim` (the code of each process at 27 C and
 0.5 V, held over supply and temperature), `make compare-6t` (the cell against a standard 6T cell of
 the same device sizes at three points, doc/compare_6t.md and doc/compare_6t.png), `tools/crossings.sh` (the crossing runs of doc/crossings.md),
-`tools/numerics_study.sh` (doc/numerics.md). `make model` says that the model is not built yet and
-exits non-zero.
+`tools/numerics_study.sh` (doc/numerics.md), `make model` (the real-number model's own benches, then
+the model bench at a point: block simulations give the model's parameters, Icarus runs the model,
+the transistors' access bench runs beside it), `make model-march` and `make model-random` (March C-
+and 100,000 random cycles on the model, with `MODEL_RUN=` a model bench point's folder for its
+parameters; model/README.md records them), `make compare-6t` (the cell against a standard 6T cell of
+the same sizes, doc/compare_6t.md), `python3 -m una plot-datasheet` and `python3 -m una
+datasheet-tables` (the datasheet's plots and tables from a run's folders).
 
 ## Tools it needs
 
@@ -110,10 +121,10 @@ exits non-zero.
   the benches run through it, and `make test` ends with `signoff run`. Its last line is the verdict:
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
   signoff/pending, which CI prints.
-- ngspice 45, Magic (with the kit's magicrc: the column is drawn from layout/una_column.tcl before
+- Icarus Verilog 13 (iverilog, vvp: the real-number model), ngspice 45, Magic (with the kit's magicrc: the column is drawn from layout/una_column.tcl before
   every sign-off run), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy (una/), pytest; the
   column's picture uses the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Python packages
-  and make, and checks that ngspice, signoff, Magic and the kit are there.
+  and make, and checks that ngspice, Icarus Verilog, signoff, Magic and the kit are there.
 
 ## Repository
 
@@ -122,7 +133,7 @@ spice/ (one block a file), layout/ (the column's Magic script, its make rules an
 generated files, benches/*.inc, and benches/column.sp and benches/standby.sp are generated whole, all
 by `make decks`, each saying so in its first line), una/ (the Python measurement and trim code: deck
 runs, trim search, SNM, the writer of the generated bench files and the checker, one module a command
-bench), tests/ (pytest; tests/cases; tests/faults, the
-planted faults), signoff/ (the locked limits' copies, the configurations, pending), tools/ (the
+bench), model/ (the real-number SystemVerilog model, its benches and Makefile), tests/ (pytest;
+tests/cases; tests/faults, the planted faults), signoff/ (the locked limits' copies, the configurations, pending), tools/ (the
 numerics study and the crossing runs), doc/ (design notes, review tables, numerics, crossings, run
 times, plots), Makefile.

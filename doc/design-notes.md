@@ -316,3 +316,23 @@ looked for in its own phase.
 - **The standby bench did not finish in 30 minutes** (three whole macros for 60 us at ff 70 C
   0.55 V) in the CI run, nor in 20 minutes alone; the first cut's finished within 20. Open
   (signoff/pending, standby_current): its figure is missing, not met.
+
+## Real-number model and its bench (model/, una/model.py, benches/model_*.sp)
+
+- **T_WL taken at the WL's 50% point left the model 20..22% short** (model bench at tt 0 C 0.45 V:
+  0.680 against 0.866 us; tt 0.5 V 27 C: 0.169 against 0.210 us). Cause: in subthreshold the read
+  cell's current follows its WL exponentially, so at 50% of vdd it carries a few per cent of its
+  full current; at tt 0 C 0.45 V the BL left 98% of vdd only 70 ns after WL 50%. Fix: T_WL is the
+  WL's effective opening, the time at which a WL stepped to vdd would have drawn the charge that the
+  read cell drew (benches/model_predec.sp, its BL held at vdd).
+- **The effective opening doubled at tt 70 C 0.45 V (553 ns)**: the full current was read from a
+  voltage source at one time point, and the trapezoidal rule's ringing put 131 nA there against a
+  steady 105 nA (with gear the current is flat and the charge the same). Fix: the full current as
+  the charge over 4.5..4.9 us.
+- **The model 2..20% under the transistors (19.7% at ss 0 C 0.55 V)**: the predecoder's block bench
+  loaded the WL with schematic cells, and its own read agreed with the model (371 against 365 ns),
+  while the macro's WL rose half as fast (WL 50% to 90%: 87 against 44 ns at ss 0 C 0.55 V). The
+  extracted column puts 5.4 fF on WL5 against the schematic cell's 2.3 fF: its wiring. Fix:
+  benches/model_column.sp measures, at the point, what one extracted column and the leaf schematics
+  put on WL, WLN, pre_b, wph, wph_b and gen_en, and benches/model_predec.sp adds the difference a
+  column and loads the unselected rows with 16 extracted columns each (466 against 454 ns there).
