@@ -15,16 +15,21 @@
 * edges, each pin from its source through 100 kohm; wr_en and din change 1.25 us after clk falls.
 * c1 (clk high 2.5..5 us): read row 5 (a3..a0 = 0101). c2 (7.5..10 us): write 1 to every column of
 * row 5 over stored zeros.
-* The cell's read current follows its WL exponentially in subthreshold, so a WL at 50% opens little:
-* t_wl_eff_ns is the WL's effective opening in the read, the clk-to-time at which a WL stepped to vdd
-* would have drawn from BL the charge that column 0's cell drew by 4.9 us (its BL held at vdd):
-* t_wl_eff = 4.9 us - t_clk - Q / I_full, with Q the charge from 2.5 us and I_full the mean current
-* of 4.5..4.9 us (a charge over a window: a source's current read at one instant carries the
-* trapezoidal rule's ringing, 25% at tt 70 C 0.45 V, where the integral does not).
-* Printed: t_wl_eff_ns, t_wl_read_ns and t_wl_write_ns (clk 50% to WL5 50%, rising), t_wl_rise_read_ns (WL5 10% to
+* The cell's read current follows its WL exponentially in subthreshold, so a WL at 50% opens little,
+* and at the fast corners the read is over before the WL has reached vdd. t_read_charge_ns is the time
+* from clk 50% at which column 0's cell (its BL held at vdd by vblh) has drawn q_read_target, the
+* charge that the read must take from BL: c_bl (vdd - v_trip), scaled by i_net(vdd) / i_read for the
+* fight that grows as BL falls (all from benches/model_column.sp, set by una/). The charge is
+* integrated from 2.5 us on qcell (1 fF, so v(qcell) is the charge in fC); before that, BL is held and
+* precharged, and only the write driver's and the cells' leakage flows. una/ takes the WL's effective
+* opening as T_WL = t_read_charge - c_bl (vdd - v_trip) / i_read: the delay of the read's charge
+* against a WL stepped to vdd at that time. (A current read from a voltage source at one instant
+* carries the trapezoidal rule's ringing, 25% at tt 70 C 0.45 V; the integral does not.)
+* Printed: t_read_charge_ns, t_wl_read_ns and t_wl_write_ns (clk 50% to WL5 50%, rising), t_wl_rise_read_ns (WL5 10% to
 * 90% of vdd in the read), wl_write_v and wln_write_v (WL5's highest and WLN5's lowest level in the
 * write: the boost), t_flip_ns (WL5 50% to column 1's written cell's Q and QB crossing in the write: the
 * cell on its column's write driver and assist rails, hd_bias at 90 mV).
+.param q_read_target=5f
 .param c_wl_x=3.1f
 .param c_wln_x=3.6f
 .param c_pre_x=2.8f
@@ -53,6 +58,9 @@ xdut clk wr_en a0 a1 a2 a3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wln0 wln1 wln2 wln3 wln4 wln5 wln6 wln7 wln8 wln9 wln10 wln11 wln12 wln13 wln14 wln15
 + pre_b wph wph_b gen_en gen_en_b vdd 0 una_predec
+* The read cell's charge: v(qcell) = the charge in fC drawn through vblh from 2.5 us on.
+bq 0 qcell i={time > 2.5u ? -i(vblh) : 0}
+cq qcell 0 1f
 * Row 5 and the 16 columns' periphery.
 rdin0 dins din0 100k
 xcell0 bl0 wl5 wln5 q0 qb0 vg0 vdd 0 una_bitcell
@@ -315,9 +323,8 @@ cgenb gen_en_b 0 20f
 .meas tran t_wl_write_ns param={t_wl_write * 1e9}
 .meas tran t_wl_rise_read_ns param={(t_wl90 - t_wl10) * 1e9}
 .meas tran t_clk1 when v(clk)={vdd/2} rise=1
-.meas tran q_read integ i(vblh) from=2.5u to=4.9u
-.meas tran q_late integ i(vblh) from=4.5u to=4.9u
-.meas tran t_wl_eff_ns param={(4.9u - t_clk1 - q_read * 0.4u / q_late) * 1e9}
+.meas tran t_q when v(qcell)={q_read_target / 1f} rise=1
+.meas tran t_read_charge_ns param={(t_q - t_clk1) * 1e9}
 .meas tran t_wlw50 when v(wl5)={vdd/2} rise=2
 .meas tran t_cross when v(q1)=v(qb1) rise=1 td=7.5u
 .meas tran t_flip_ns param={(t_cross - t_wlw50) * 1e9}

@@ -86,11 +86,20 @@ def line_loads(column: Dict[str, float]) -> Dict[str, float]:
     return loads
 
 
+def read_charge(point: Point, column: Dict[str, float]) -> float:
+    """The charge (C) that the read must take from BL: c_bl (vdd - v_trip), scaled by i_net(vdd) / i_read
+    (the cell alone on a held BL carries i_net(vdd); the fight grows as BL falls)."""
+    return column["c_bl_ff"] * 1e-15 * (point.vdd - column["v_trip_v"]) * column["i_net_vdd_na"] / column["i_read_na"]
+
+
 def predec_params(point: Point, paths: Paths, column: Dict[str, float]) -> Dict[str, float]:
-    deck = _deck(point, paths, "model_predec", line_loads(column))
+    params = line_loads(column)
+    params["q_read_target"] = read_charge(point, column)
+    deck = _deck(point, paths, "model_predec", params)
     result = spice.run(deck, paths.folder, "model_predec", minutes=MINUTES)
-    out = result.require(["t_wl_eff_ns", "t_wl_read_ns", "t_wl_write_ns", "t_wl_rise_read_ns", "wl_write_v", "wln_write_v",
+    out = result.require(["t_read_charge_ns", "t_wl_read_ns", "t_wl_write_ns", "t_wl_rise_read_ns", "wl_write_v", "wln_write_v",
                           "t_flip_ns"])
+    out["t_wl_eff_ns"] = out["t_read_charge_ns"] - column["t_bl_ns"]
     if out["t_wl_eff_ns"] <= 0 or out["t_wl_read_ns"] <= 0 or out["t_wl_write_ns"] <= 0 or out["t_flip_ns"] <= 0:
         raise UnaError(f"model_predec: a delay is not positive: {out}")
     return out
@@ -239,7 +248,7 @@ def cmd_model(argv: Sequence[str]) -> int:
     error = 100.0 * abs(model["model_read_access_us"] - transistors) / transistors
     figures = {f"param_{k.lower()}": v for k, v in params.items()}
     figures.update({"t_bl_ns": col["t_bl_ns"], "i_net_vdd_na": col["i_net_vdd_na"], "i_net_trip_na": col["i_net_trip_na"],
-                    "t_wl_read_ns": pre["t_wl_read_ns"], "t_wl_rise_read_ns": pre["t_wl_rise_read_ns"], "wl_write_v": pre["wl_write_v"],
+                    "t_read_charge_ns": pre["t_read_charge_ns"], "t_wl_read_ns": pre["t_wl_read_ns"], "t_wl_rise_read_ns": pre["t_wl_rise_read_ns"], "wl_write_v": pre["wl_write_v"],
                     "wln_write_v": pre["wln_write_v"], "hd_bias_mv": gen["hd_bias_mv"],
                     "model_read_access_us": model["model_read_access_us"],
                     "model_write_time_us": model["model_write_time_us"],
