@@ -138,7 +138,7 @@ def read_dc_table(path: Path, vdd: float) -> List[Tuple[float, float]]:
         raise UnaError(f"cannot read {path}: {error.strerror}") from None
     table = []
     for n, line in enumerate(lines, start=1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         cols = line.split()
         if len(cols) != 8:
