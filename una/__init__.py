@@ -7,6 +7,9 @@ Modules:
   snm      static noise margin from butterfly curves
   pattern  the whole-macro cycles as deck text (stimulus, .ic, measures) and the checker
   trim     the hd_bias trim code: pick, steps, search
+  bench_*  one command bench a module (bench_common: deck assembly, trim search call, figures)
+  model    the model bench: block simulations, the real-number model in Icarus, the access bench
+  datasheet, plot_datasheet, compare_6t   the datasheet's tables and plots, the 6T comparison
   bench_common  what the command benches share: running a bench deck, the trim search, figures,
                 the includes of every whole-macro deck
   bench_pattern, bench_march, bench_access, bench_trim, bench_assist, bench_butterfly,

@@ -32,6 +32,8 @@ WHAT = {
     "butterfly": "schematic cell (una_bitcell) on the write phase's real rails",
     "model": "real-number model against the transistors (column extracted)",
 }
+# Figures printed beside a row's own, per bench (same run folder, same point).
+EXTRA = {"model": ["model_read_access_us", "transistor_read_access_us"]}
 DEFAULT_WHAT = "transistors: the column extracted, una_predec and una_hdbias as schematics"
 
 
@@ -93,7 +95,7 @@ def bench_figure(specs: Sequence[Path], bench: str, name: str, point) -> Tuple[O
                 return float(m["value"]), ""
         err = next((ln for ln in text.splitlines() if ln.startswith("una: error")), "")
         if err:
-            return None, err[len("una: error: "):][:110]
+            return None, err[len("una: error: "):][:80].rstrip() + "..."
         return None, f"{bench} printed no {name}"
     return None, "not run"
 
@@ -144,25 +146,31 @@ def limit_text(spec: dict) -> str:
 def table(specs: Sequence[Path], spec: dict, run: str) -> str:
     bench, figure = spec["figure"].split(".", 1)
     unit = spec.get("unit", "")
+    extra = EXTRA.get(bench, [])
+    head = "".join(f" {name} |" for name in extra)
     lines = [f"**{spec['name']}** ({spec.get('about', '').rstrip('.')}); limit {limit_text(spec)} {unit}"
              f"{' (stretch: printed, gating nothing)' if spec.get('stretch') else ''}; "
              f"{WHAT.get(bench, DEFAULT_WHAT)}; run {run}.", "",
-             f"| point | {figure} ({unit}) | margin | verdict |", "|---|---|---|---|"]
+             f"| point | {figure} ({unit}) | margin | verdict |{head}", "|---|---|---|---|" + "---|" * len(extra)]
     for point in points(spec):
         if spec.get("samples"):
             value, note = sampled_figure(specs, spec, point)
         else:
             value, note = bench_figure(specs, bench, figure, point)
         where = where_text(*point)
+        cells = ""
+        for name in extra:
+            v, _ = bench_figure(specs, bench, name, point)
+            cells += f" {v:.4g} |" if v is not None else " - |"
         if value is None:
-            lines.append(f"| {where} | no figure: {note} | - | not met |")
+            lines.append(f"| {where} | no figure: {note} | - | not met |{cells}")
             continue
         shown = f"{value:.4g}" + (f" ({note})" if note else "")
         if "min" not in spec and "max" not in spec:
-            lines.append(f"| {where} | {shown} | - | reported |")
+            lines.append(f"| {where} | {shown} | - | reported |{cells}")
             continue
         m = margin(spec, value)
-        lines.append(f"| {where} | {shown} | {m:+.4g} | {'met' if m >= 0 else 'missed'} |")
+        lines.append(f"| {where} | {shown} | {m:+.4g} | {'met' if m >= 0 else 'missed'} |{cells}")
     return "\n".join(lines) + "\n"
 
 

@@ -79,7 +79,7 @@ each row's own figure on that netlist.
 | pattern at 0.40 V (pattern_0v40, stretch) | 0 | 0 bits at tt 0.40 V [A] | | met (stretch) |
 | assisted against held write (assist_speedup, stretch) | >= 2x | 1.58x [A] | | missed (stretch) |
 | virGND at the untrimmed code (virgnd_untrimmed, reported) | none | | 66.7..127.9 mV over the 20 points [A] | reported |
-| model read access against the transistors (model_read_access) | <= 20 % | MODEL_TT | MODEL_ALL | MODEL_STATUS |
+| model read access against the transistors (model_read_access; model_typical at tt 0.5 V 27 C, project row) | <= 20 % | 2.8% (0.208 us model, 0.214 us transistors) [M] | 0.1..11.3% at the 15 points where the transistors gave a figure (tt 0 C 0.45 V: 0.834 against 0.866 us); no figure at ss 0 C 0.45 V, sf 0 C (both supplies), fs 0 C 0.45 V and fs 70 C 0.45 V, where the access bench had reads or writes that did not happen [M] | pending (model_typical met) |
 
 The butterfly's write-phase levels (WL above vdd / WLN below vss, 3.5 us into the write, mean of 40
 seeds [A]): tt 0 C 197 / 273 mV, tt 70 C 289 / 254, ff 0 C 302 / 279, ff 70 C 81 / 191, ss 70 C

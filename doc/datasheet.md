@@ -85,7 +85,7 @@ inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us 
   TGs. dout = Q of the read cell.
 - **Write (clk high, wr_en 1):** the write drivers take BL to din; una_predec's write phase opens the
   row's full TG and overdrives it: WL is bootstrapped above vdd and WLN below vss (about 0.3 V each
-  way at 0.45 V: 0.775 V and -0.310 V at tt 0 C 0.45 V, model bench's predecoder run [M]). In each
+  way at 0.45 V: 0.766 V and -0.279 V at tt 0 C 0.45 V, the model bench's predecoder run [M]). In each
   column writing 1, virgnd moves from vss to hd_bias (about 90 mV), which weakens the pull-down that
   the TG must beat; a column writing 0 keeps its rails.
 - **Standby:** precharge with the clock stopped; the generator is off (gen_en follows wr_en) but
@@ -122,7 +122,7 @@ figure that decided it; the design notes (doc/design-notes.md) hold every failur
 |---|---|---|---|
 | read path | read through the full TG | read through the TG's NMOS alone: WLN stays at vdd in reads [R2] | the read of 0 through the TG's PMOS is the same fight as an unassisted write of 1, and the PMOS/NMOS current ratio moves 30..170x between sf and fs at 0 C 0.45 V, more than the about 33x that 82 mV of virGND buys (the design review, R2); the kit's P/N ratio moves about 3,500x between sf 0 C and fs 0 C (device sweeps, design notes). With the NMOS-only read the lowest read SNM over 40 seeds is 59.9 mV at sf 0 C 0.45 V [A] |
 | TG PMOS | sized with the NMOS for the write | 0.42/2.0, small and long | 15 off TG PMOS leak into BL: 15 x 0.6 nA at fs 70 C 0.45 V with 0.42/2.0, against 193 nA with the first cut's 0.84/0.7, which lost every cell storing 0 there [R10]; 0.84/0.5 leaked 14 nA a cell at ff 70 C, 4 uA for an all-0 array against the 3 uA standby limit |
-| write overdrive | WL and WLN at the rails | in the write phase the addressed row's WL is bootstrapped above vdd and WLN below vss (0.775 V and -0.310 V at tt 0 C 0.45 V [M]) | without it, the write of 1 at sf 0 C stalls with Q at 0.094 V (ideal BL), and the corner study of the overdrive counted 8 of 40 writes failing over the 20 points with no overdrive against 6 with 200 mV both ways (the word-line overdrive study, section 1); the write of 1 flips at sf 0 C only from about 0.3 V of overdrive, where the boosted NMOS carries it |
+| write overdrive | WL and WLN at the rails | in the write phase the addressed row's WL is bootstrapped above vdd and WLN below vss (0.766 V and -0.279 V at tt 0 C 0.45 V [M]) | without it, the write of 1 at sf 0 C stalls with Q at 0.094 V (ideal BL), and the corner study of the overdrive counted 8 of 40 writes failing over the 20 points with no overdrive against 6 with 200 mV both ways (the word-line overdrive study, section 1); the write of 1 flips at sf 0 C only from about 0.3 V of overdrive, where the boosted NMOS carries it |
 | write assist | virGND raised and virVDD lowered | din-following virGND assist only: a column writing 1 takes virgnd to hd_bias; a column writing 0 keeps its rails [R1] | columns writing 0 must not load hd_bias (the design review, R1); a virVDD droop of 75 mV made the write of 0 fail at ss 0 C and sf 0 C once the TG is overdriven, 50 mV at sf 0 C, while no droop wrote both (0.27 and 1.08 us): QB must rise through a pull-up sourced by the drooped rail, and Q falls through the overdriven TG in 20 ns, so the droop helps nothing (doc/design_review.rst, case 4) |
 | generated hd_vdd | virVDD level | none: the pull-ups sit on vdd, so no hd_vdd is generated; hd_bias alone is generated, trimmed, from replicas of the cell's pull-down | the virVDD droop was removed (row above); hd_bias is a ratio of like lvt devices in weak inversion, Vt ln(1 + S1/S2), free of Vth and vdd to first order, with a 3-bit trim (section 2) |
 | devices | the paper's 130 nm process, 180..200 mV | nfet_01v8_lvt and pfet_01v8_lvt throughout the slow path, 0.45..0.55 V | standard-Vt PMOS gives nA at best at 0.45 V; the lvt PMOS at L = 0.35 um is a leaky bin (99 nA off at ff 70 C 0.55 V against 7.2 nA at L = 0.5), so no lvt PMOS at L = 0.35 holds a node off; the lvt NMOS is weakest at L = 0.15 um (0.76 nA at ss 0 C against 20 nA at L = 0.5) (device sweeps, design notes). The macro was not run below 0.40 V: 0.45 V is the specification's lowest supply, and 0.40 V its stretch row (pattern_0v40: 0 bit errors at tt [A]) |
@@ -201,13 +201,13 @@ and every miss is an open item in signoff/pending.
 
 | point | read_access_us (us) | margin | verdict |
 |---|---|---|---|
-| ss 0.45 V 0 C | no figure: access bench at ss: 64 reads or writes did not happen: cycle 5 word 5 bit 1: no access (dout never fell); cycl | - | not met |
+| ss 0.45 V 0 C | no figure: access bench at ss: 64 reads or writes did not happen: cycle 5 word 5 bit 1: no... | - | not met |
 
 **write_time** (Assisted write time, clock edge to the written cell's storage nodes crossing, column extracted); limit <= 1 us; transistors: the column extracted, una_predec and una_hdbias as schematics; run A.
 
 | point | write_time_us (us) | margin | verdict |
 |---|---|---|---|
-| ss 0.45 V 0 C | no figure: access bench at ss: 64 reads or writes did not happen: cycle 5 word 5 bit 1: no access (dout never fell); cycl | - | not met |
+| ss 0.45 V 0 C | no figure: access bench at ss: 64 reads or writes did not happen: cycle 5 word 5 bit 1: no... | - | not met |
 
 **read_snm** (Read SNM, cross-coupling broken, minimum over 40 mismatch seeds, schematic); limit >= 40 mV; schematic cell (una_bitcell) on the write phase's real rails; run A.
 
@@ -240,7 +240,7 @@ and every miss is an open item in signoff/pending.
 | ff 0.45 V 70 C | 138.4 | -28.44 | missed |
 | ff 0.55 V 0 C | 85.38 | +15.38 | met |
 | ff 0.55 V 70 C | 110.6 | -0.641 | missed |
-| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing | - | not met |
+| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing... | - | not met |
 | sf 0.45 V 70 C | 131.5 | -21.46 | missed |
 | sf 0.55 V 0 C | no figure: trim printed no virgnd_mv | - | not met |
 | sf 0.55 V 70 C | 112.1 | -2.067 | missed |
@@ -277,7 +277,7 @@ and every miss is an open item in signoff/pending.
 | ff 0.45 V 70 C | 127.9 | - | reported |
 | ff 0.55 V 0 C | 73.6 | - | reported |
 | ff 0.55 V 70 C | 100.3 | - | reported |
-| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing | - | not met |
+| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing... | - | not met |
 | sf 0.45 V 70 C | 126.1 | - | reported |
 | sf 0.55 V 0 C | no figure: trim printed no virgnd_untrimmed_mv | - | not met |
 | sf 0.55 V 70 C | 103 | - | reported |
@@ -320,7 +320,7 @@ and every miss is an open item in signoff/pending.
 | ff 0.45 V 70 C | 0.2 | +3.3 | met |
 | ff 0.55 V 0 C | 0.1 | +3.4 | met |
 | ff 0.55 V 70 C | no figure: trim printed no settle_us | - | not met |
-| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing | - | not met |
+| sf 0.45 V 0 C | no figure: measure twl_c4 found nothing... | - | not met |
 | sf 0.45 V 70 C | 0.6 | +2.9 | met |
 | sf 0.55 V 0 C | no figure: trim printed no settle_us | - | not met |
 | sf 0.55 V 70 C | 2.375 | +1.125 | met |
@@ -433,16 +433,57 @@ Attempts recorded in building it (model_read_access, model against the access be
    44 ns). The extracted column puts 5.4 fF on WL5 against the schematic cell's 2.3 fF (its wiring),
    so the predecoder's block bench loaded the WL with half of the macro's load. Fix: model_column.sp
    measures each control line's capacitance on the extracted column and on the leaf schematics, and
-   model_predec.sp adds the difference a column (466 against 454 ns at ss 0 C 0.55 V).
+   model_predec.sp adds the difference a column (466 against 454 ns at ss 0 C 0.55 V); the model
+   was then within 17% everywhere, 17.0% over the transistors at ff 70 C 0.55 V.
+4. At the fast corners the read is over before the WL has reached vdd (at ff 70 C 0.55 V the BL
+   falls to the trip in 6 ns), and an opening taken from the charge over the whole phase counted the
+   WL's slow last millivolts. Fix: T_WL from the time at which the read cell, its BL held at vdd, has
+   drawn the charge that the read must take from BL (C_BL (vdd - V_TRIP), scaled by the net current's
+   fall over the swing), less the C_BL (vdd - V_TRIP) / I_READ that the equation adds back. This is
+   the model of run [M]: within 11.3% at the 15 points where the transistors gave a figure.
 
 The model against the transistors at the 20 points of model_read_access, run [M]:
 
 <!-- model table: generated by python3 -m una datasheet-tables --rows model_read_access,model_typical (do not edit by hand) -->
+
+**model_read_access** (Real-number SystemVerilog model: read access against the transistors, absolute error); limit <= 20 %; real-number model against the transistors (column extracted); run M.
+
+| point | read_access_error_pct (%) | margin | verdict | model_read_access_us | transistor_read_access_us |
+|---|---|---|---|---|---|
+| tt 0.45 V 0 C | 3.708 | +16.29 | met | 0.8336 | 0.8657 |
+| tt 0.45 V 70 C | 2.003 | +18 | met | 0.2212 | 0.2257 |
+| tt 0.55 V 0 C | 3.991 | +16.01 | met | 0.1609 | 0.1676 |
+| tt 0.55 V 70 C | 2.162 | +17.84 | met | 0.0783 | 0.07664 |
+| ss 0.45 V 0 C | no figure: access bench at ss: 64 reads or writes did not happen, so the transistors give n... | - | not met | - | - |
+| ss 0.45 V 70 C | 4.602 | +15.4 | met | 0.459 | 0.4811 |
+| ss 0.55 V 0 C | 8.228 | +11.77 | met | 0.4168 | 0.4541 |
+| ss 0.55 V 70 C | 2.469 | +17.53 | met | 0.129 | 0.1323 |
+| ff 0.45 V 0 C | 4.198 | +15.8 | met | 0.3359 | 0.3506 |
+| ff 0.45 V 70 C | 0.1366 | +19.86 | met | 0.1254 | 0.1253 |
+| ff 0.55 V 0 C | 1.646 | +18.35 | met | 0.08654 | 0.08799 |
+| ff 0.55 V 70 C | 11.3 | +8.695 | met | 0.05544 | 0.04981 |
+| sf 0.45 V 0 C | no figure: access bench at sf: 32 reads or writes did not happen, so the transistors give n... | - | not met | - | - |
+| sf 0.45 V 70 C | 3.375 | +16.62 | met | 0.3725 | 0.3855 |
+| sf 0.55 V 0 C | no figure: access bench at sf: 32 reads or writes did not happen, so the transistors give n... | - | not met | - | - |
+| sf 0.55 V 70 C | 3.147 | +16.85 | met | 0.1158 | 0.1196 |
+| fs 0.45 V 0 C | no figure: access bench at fs: 32 reads or writes did not happen, so the transistors give n... | - | not met | - | - |
+| fs 0.45 V 70 C | no figure: access bench at fs: 32 reads or writes did not happen, so the transistors give n... | - | not met | - | - |
+| fs 0.55 V 0 C | 0.8244 | +19.18 | met | 0.1628 | 0.1614 |
+| fs 0.55 V 70 C | 0.8182 | +19.18 | met | 0.08307 | 0.08376 |
+
+**model_typical** (Real-number SystemVerilog model: read access against the transistors at the typical point alone, absolute error); limit <= 20 %; real-number model against the transistors (column extracted); run M.
+
+| point | read_access_error_pct (%) | margin | verdict | model_read_access_us | transistor_read_access_us |
+|---|---|---|---|---|---|
+| tt 0.5 V 27 C | 2.793 | +17.21 | met | 0.2077 | 0.2136 |
+
 <!-- end of model table -->
 
 Records too long for CI run on the model with the parameters that the model bench measured at a
 point (`make model-march`, `make model-random`, with PARAMS from a model run; model/README.md):
-<!-- model records -->
+the March C- over every word with address-unique data (160 cycles) and 100,000 random cycles (seed
+20261224) gave 0 bit errors and no unknown output with the parameters of tt 0 C 0.45 V and of
+ss 70 C 0.45 V from run [M] (2026-12-24 05:50 UTC; model/README.md, recorded runs).
 
 ## 7. Curves
 

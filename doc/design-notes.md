@@ -336,3 +336,12 @@ looked for in its own phase.
   benches/model_column.sp measures, at the point, what one extracted column and the leaf schematics
   put on WL, WLN, pre_b, wph, wph_b and gen_en, and benches/model_predec.sp adds the difference a
   column and loads the unselected rows with 16 extracted columns each (466 against 454 ns there).
+- **The access bench at fs 0 C 0.45 V reads its first word wrong (model bench, run [M])**: the model
+  bench's access run found 32 reads of 0 "late" in the read after the cold write (cycle 5). A rerun
+  with the nodes saved showed why: when clk rose for that read, column 1's BL stood at 0.177 V, not
+  at vdd, so dout was already low and never fell in the cycle; BL rose to 0.38 V before pre_b had
+  turned the precharge off (235 ns after clk) and the read then brought BL down by 1.5 us. The
+  precharge after the cold write of 0x0001 (bits 1..15 writing 0 over 0, BL driven to 0) did not
+  restore BL in its 2.5 us. Open (una_predec's write phase or the write driver's turn-off at the
+  slow-NMOS cold corner; the pattern at the same point passed, 0 bit errors in run [A]); the model
+  has no transistor figure to be held to there.

@@ -42,3 +42,13 @@ the macro's spec check 5477 s: signoff runs the benches one after another (patte
 trim, column, hdbias, access, assist, standby, march), so each bench's last long runs leave cores
 idle, and the standby bench ran into its 30-minute guard. Over the 60 minutes asked
 (signoff/pending, ci_runtime).
+
+## The model bench (run [M], 2026-12-24 05:34..05:58, five runs at once beside two others)
+
+`signoff sim signoff/una_sram.toml model --corner tt,ss,ff,sf,fs -j 5`: each point runs the trim
+search, the access deck of the whole macro (12 cycles, 60 us) and four block decks (model_column,
+model_predec, model_buffer, hdbias) and the model in Icarus. A point took 150..346 s of wall time,
+of which the access deck 134..291 s (ngspice's own count); the block decks about 40 s together and
+Icarus under a second. In the sign-off run the bench runs at the 20 points of model_read_access and
+the typical point of model_typical, and the planted fault reruns that one point: about 22 runs of
+about 4 minutes, 90 CPU-minutes more than run [A].

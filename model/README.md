@@ -94,13 +94,19 @@ timing check, written with $realtime) reports nothing under SYNTHESIS.
 
 ## Recorded runs
 
-Model of commit 476fee0, default (placeholder) parameters, Icarus Verilog 13.0, 2026-12-24 04:32 UTC:
+With the parameters that the model bench measured at a point (run [M] of README.md: `signoff sim
+signoff/una_sram.toml model --corner tt,ss,ff,sf,fs --out build/signoff/model_all`, 2026-12-24
+05:34 UTC), Icarus Verilog 13.0, 2026-12-24 05:50 UTC:
 
-| command | what ran | result |
-|---|---|---|
-| `make -C model march` | March C- {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}, background {a, ~a, 8'h5a} and its inverse, 160 cycles (80 reads, 80 writes) | march_bit_errors = 0, no X/Z; 0.07 s |
-| `make -C model random` | 16 reset writes and 100000 random cycles, seed 20261224: 50141 reads, 49875 writes | random_bit_errors = 0, no X/Z; 4.9 s |
-| `make -C model check` | tb_una_sram (96 cycles) and tb_timing (49 cases) | read access 0.625 us, write time 0.500 us, 0 bit errors; 0 cases failed |
+| command | parameters (run [M]) | what ran | result |
+|---|---|---|---|
+| `make model-march MODEL_RUN=build/signoff/model_all/spec/model/tt_temp_0_vdd_0.45` | tt 0 C 0.45 V: C_BL 34.2 fF, I_READ 31.3 nA, V_TRIP 0.302 V, T_WL 377 ns, T_BUF 296 ns, T_WLW 541 ns, T_FLIP 1451 ns | March C- {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words, each word's background derived from its address ({a, ~a, 8'h5a}) and its inverse: 160 cycles, 80 reads, 80 writes | march_bit_errors = 0, no X/Z |
+| `make model-random MODEL_RUN=build/signoff/model_all/spec/model/tt_temp_0_vdd_0.45` | as above | 16 reset writes and 100000 random cycles, seed 20261224: 50141 reads, 49875 writes | random_bit_errors = 0, no X/Z; 9.6 s |
+| `make model-march MODEL_RUN=build/signoff/model_all/spec/model/ss_temp_70_vdd_0.45` | ss 70 C 0.45 V: C_BL 35.9 fF, I_READ 58.1 nA, V_TRIP 0.302 V, T_WL 206 ns, T_BUF 161 ns, T_WLW 288 ns, T_FLIP 829 ns | March C- as above | march_bit_errors = 0, no X/Z |
+| `make model-random MODEL_RUN=build/signoff/model_all/spec/model/ss_temp_70_vdd_0.45` | as above | 100000 random cycles as above | random_bit_errors = 0, no X/Z; 8.4 s |
+| `make -C model check` | the placeholders | tb_una_sram (96 cycles) and tb_timing (49 cases) | 0 bit errors; 0 cases failed |
 
-With the placeholder parameters these runs show the model's function only; no figure of the macro
-comes from them.
+These records show the model's function with the block simulations' timing of those points: every
+access and write completes inside its clk-high phase (2.5 us), so no word is unknown. They are
+records of the model, not of the transistors: the model's timing is held to the transistors by
+the row model_read_access (doc/datasheet.md, section 6).
