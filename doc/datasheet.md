@@ -9,13 +9,17 @@ Runs cited (each figure names one):
   this datasheet are those of [A] (later commits change benches, the model and documents, no
   circuit).
 - **[M]** the model bench at the 20 points of model_read_access, `signoff sim signoff/una_sram.toml
-  model --corner tt,ss,ff,sf,fs -j 3`, 2026-12-24 04:38 (section 7).
-- **[K]** the comparison with a standard 6T cell, `signoff sim signoff/una_sram.toml compare6t` at
-  three points (section 5.2).
+  model --corner tt,ss,ff,sf,fs -j 5 --out build/signoff/model_all`, 2026-12-24 05:34..05:58, and at
+  the typical point of model_typical, `signoff sim signoff/una_sram.toml model --corner tt --at
+  vdd=0.5 --at temp=27 --out build/signoff/model_tt27` (section 6).
+- **[K]** the comparison with a standard 6T cell, `make compare-6t` (three `signoff sim ...
+  compare6t` points), 2026-12-24 04:51 (section 4).
+- **[F]** the planted model fault by hand: tests/faults/wl_wire_estimate_unit.patch applied to a
+  copy, then the model bench at tt 0.5 V 27 C (section 6).
 
 What was simulated is said beside each figure: **transistors** (the macro with its column drawn in
 Magic and extracted, C only, and una_predec and una_hdbias as schematics), the **schematic** cell
-(butterfly), or the **model** (section 7). Only `signoff run` ending in SIGNOFF PASS signs the macro
+(butterfly), or the **model** (section 6). Only `signoff run` ending in SIGNOFF PASS signs the macro
 off; [A] ended in SIGNOFF OPEN, every miss listed in signoff/pending.
 
 ## 1. The design
@@ -399,9 +403,11 @@ una_sram and the timing of its equations:
     t_read  = T_WL + C_BL (vdd - V_TRIP) / I_READ + T_BUF
     t_write = T_WLW + T_FLIP
 
-- T_WL, the WL's effective opening in a read: clk 50% to the time at which a WL stepped to vdd
-  would have drawn the charge that the read cell drew (in subthreshold the cell's current follows
-  its WL exponentially, so the WL's 50% point, 40..90 ns earlier, opens little);
+- T_WL, the WL's effective opening in a read: the time from clk 50% at which the read cell, its BL
+  held at vdd, has drawn the charge that the read must take from BL, less the time C_BL (vdd -
+  V_TRIP) / I_READ that a WL stepped to vdd would have taken for it (in subthreshold the cell's
+  current follows its WL exponentially, so the WL's 50% point opens little: T_WL is 7..117 ns
+  later than it in run [M]);
 - C_BL, I_READ, V_TRIP: the BL capacitance, the column's net read current over the swing (the
   cell's less the 15 off TGs', the keeper's, the precharge's and the write driver's, as the harmonic
   mean from vdd to the trip point), and the BL level at which dout crosses vdd/2;
@@ -441,6 +447,17 @@ Attempts recorded in building it (model_read_access, model against the access be
    drawn the charge that the read must take from BL (C_BL (vdd - V_TRIP), scaled by the net current's
    fall over the swing), less the C_BL (vdd - V_TRIP) / I_READ that the equation adds back. This is
    the model of run [M]: within 11.3% at the 15 points where the transistors gave a figure.
+
+The planted model fault (tests/faults/wl_wire_estimate_unit.patch, [[fault]] in
+signoff/una_sram.toml, aimed at model_typical): the tiling's word-line wire estimates entered as
+0.8 pF instead of 8 fF. Applied by hand to a copy and run at tt 0.5 V 27 C [F], the transistors'
+read access went from 0.214 to 0.502 us while the model stayed where it was (its predecoder bench
+keeps its own copy of the tiling's estimates): 0.216 us with the model of attempt 3 below, with
+which [F] ran (57%), and 0.208 us with the model of run [M] (59%), against the limit of 20%: so
+model_typical fails, as the fault check in `make test` is to show.
+The read-path resizes that the model does follow were tried too: the read inverter's PMOS drawn
+ten times wide (8.4/0.5) moved the model with the transistors (C_BL 34.5 to 46.0 fF, V_TRIP 0.337
+to 0.373 V; error 7.4%, model of attempt 3), so such a slip is no fault for this row.
 
 The model against the transistors at the 20 points of model_read_access, run [M]:
 
