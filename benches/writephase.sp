@@ -114,14 +114,82 @@ cbl_14 bl_14 0 30f
 xw_15 d0 wph wph_b gen_en bl_15 vg_15 hd_bias hd_gate vdd 0 una_wdrv
 xc_15 bl_15 wl5 wln5 q_15 qb_15 vg_15 vdd 0 una_bitcell
 cbl_15 bl_15 0 30f
-.ic v(q_0)=0 v(qb_0)={vdd} v(q_2)=0 v(qb_2)={vdd} v(q_4)=0 v(qb_4)={vdd} v(q_6)=0 v(qb_6)={vdd}
-.ic v(q_8)=0 v(qb_8)={vdd} v(q_10)=0 v(qb_10)={vdd} v(q_12)=0 v(qb_12)={vdd} v(q_14)=0 v(qb_14)={vdd}
-.ic v(q_1)={vdd} v(qb_1)=0 v(q_3)={vdd} v(qb_3)=0 v(q_5)={vdd} v(qb_5)=0 v(q_7)={vdd} v(qb_7)=0
-.ic v(q_9)={vdd} v(qb_9)=0 v(q_11)={vdd} v(qb_11)=0 v(q_13)={vdd} v(qb_13)=0 v(q_15)={vdd} v(qb_15)=0
+* Start state of the written row's cells (opposite to their data), held in the operating point only:
+* each hold is a B-source that ties its node to the level through 1 S at time = 0 and carries no
+* current once time > 0 (in place of .ic, which ngspice forces by a search over all nodes on every
+* load of the operating point; doc/numerics.md). The direct operating-point iteration is skipped:
+* it fails here and gmin stepping finds the point.
+.option noopiter
+bhold_q_0 q_0 0 i = time > 0 ? 0 : 1*(v(q_0) - 0)
+bhold_qb_0 qb_0 0 i = time > 0 ? 0 : 1*(v(qb_0) - {vdd})
+bhold_q_2 q_2 0 i = time > 0 ? 0 : 1*(v(q_2) - 0)
+bhold_qb_2 qb_2 0 i = time > 0 ? 0 : 1*(v(qb_2) - {vdd})
+bhold_q_4 q_4 0 i = time > 0 ? 0 : 1*(v(q_4) - 0)
+bhold_qb_4 qb_4 0 i = time > 0 ? 0 : 1*(v(qb_4) - {vdd})
+bhold_q_6 q_6 0 i = time > 0 ? 0 : 1*(v(q_6) - 0)
+bhold_qb_6 qb_6 0 i = time > 0 ? 0 : 1*(v(qb_6) - {vdd})
+bhold_q_8 q_8 0 i = time > 0 ? 0 : 1*(v(q_8) - 0)
+bhold_qb_8 qb_8 0 i = time > 0 ? 0 : 1*(v(qb_8) - {vdd})
+bhold_q_10 q_10 0 i = time > 0 ? 0 : 1*(v(q_10) - 0)
+bhold_qb_10 qb_10 0 i = time > 0 ? 0 : 1*(v(qb_10) - {vdd})
+bhold_q_12 q_12 0 i = time > 0 ? 0 : 1*(v(q_12) - 0)
+bhold_qb_12 qb_12 0 i = time > 0 ? 0 : 1*(v(qb_12) - {vdd})
+bhold_q_14 q_14 0 i = time > 0 ? 0 : 1*(v(q_14) - 0)
+bhold_qb_14 qb_14 0 i = time > 0 ? 0 : 1*(v(qb_14) - {vdd})
+bhold_q_1 q_1 0 i = time > 0 ? 0 : 1*(v(q_1) - {vdd})
+bhold_qb_1 qb_1 0 i = time > 0 ? 0 : 1*(v(qb_1) - 0)
+bhold_q_3 q_3 0 i = time > 0 ? 0 : 1*(v(q_3) - {vdd})
+bhold_qb_3 qb_3 0 i = time > 0 ? 0 : 1*(v(qb_3) - 0)
+bhold_q_5 q_5 0 i = time > 0 ? 0 : 1*(v(q_5) - {vdd})
+bhold_qb_5 qb_5 0 i = time > 0 ? 0 : 1*(v(qb_5) - 0)
+bhold_q_7 q_7 0 i = time > 0 ? 0 : 1*(v(q_7) - {vdd})
+bhold_qb_7 qb_7 0 i = time > 0 ? 0 : 1*(v(qb_7) - 0)
+bhold_q_9 q_9 0 i = time > 0 ? 0 : 1*(v(q_9) - {vdd})
+bhold_qb_9 qb_9 0 i = time > 0 ? 0 : 1*(v(qb_9) - 0)
+bhold_q_11 q_11 0 i = time > 0 ? 0 : 1*(v(q_11) - {vdd})
+bhold_qb_11 qb_11 0 i = time > 0 ? 0 : 1*(v(qb_11) - 0)
+bhold_q_13 q_13 0 i = time > 0 ? 0 : 1*(v(q_13) - {vdd})
+bhold_qb_13 qb_13 0 i = time > 0 ? 0 : 1*(v(qb_13) - 0)
+bhold_q_15 q_15 0 i = time > 0 ? 0 : 1*(v(q_15) - {vdd})
+bhold_qb_15 qb_15 0 i = time > 0 ? 0 : 1*(v(qb_15) - 0)
 .csparam vddc={vdd}
 .control
-save v(wl5) v(wln5) v(hd_bias) v(q_0) v(q_1)
+save v(wl5) v(wln5) v(hd_bias) v(q_0) v(qb_0) v(q_1) v(qb_1) v(q_2) v(qb_2) v(q_3) v(qb_3) v(q_4) v(qb_4) v(q_5) v(qb_5) v(q_6) v(qb_6) v(q_7) v(qb_7) v(q_8) v(qb_8) v(q_9) v(qb_9) v(q_10) v(qb_10) v(q_11) v(qb_11) v(q_12) v(qb_12) v(q_13) v(qb_13) v(q_14) v(qb_14) v(q_15) v(qb_15)
 tran 10n 3.6u 0 20n
+* start check of the held cells at 10 ns (python3 -m una butterfly: |Q - QB| >= 0.9 vdd, in the
+* state opposite to the data)
+meas tran q_s0 find v(q_0) at=10n
+meas tran qb_s0 find v(qb_0) at=10n
+meas tran q_s1 find v(q_1) at=10n
+meas tran qb_s1 find v(qb_1) at=10n
+meas tran q_s2 find v(q_2) at=10n
+meas tran qb_s2 find v(qb_2) at=10n
+meas tran q_s3 find v(q_3) at=10n
+meas tran qb_s3 find v(qb_3) at=10n
+meas tran q_s4 find v(q_4) at=10n
+meas tran qb_s4 find v(qb_4) at=10n
+meas tran q_s5 find v(q_5) at=10n
+meas tran qb_s5 find v(qb_5) at=10n
+meas tran q_s6 find v(q_6) at=10n
+meas tran qb_s6 find v(qb_6) at=10n
+meas tran q_s7 find v(q_7) at=10n
+meas tran qb_s7 find v(qb_7) at=10n
+meas tran q_s8 find v(q_8) at=10n
+meas tran qb_s8 find v(qb_8) at=10n
+meas tran q_s9 find v(q_9) at=10n
+meas tran qb_s9 find v(qb_9) at=10n
+meas tran q_s10 find v(q_10) at=10n
+meas tran qb_s10 find v(qb_10) at=10n
+meas tran q_s11 find v(q_11) at=10n
+meas tran qb_s11 find v(qb_11) at=10n
+meas tran q_s12 find v(q_12) at=10n
+meas tran qb_s12 find v(qb_12) at=10n
+meas tran q_s13 find v(q_13) at=10n
+meas tran qb_s13 find v(qb_13) at=10n
+meas tran q_s14 find v(q_14) at=10n
+meas tran qb_s14 find v(qb_14) at=10n
+meas tran q_s15 find v(q_15) at=10n
+meas tran qb_s15 find v(qb_15) at=10n
 meas tran wl_w find v(wl5) at=3.5u
 meas tran wln_w find v(wln5) at=3.5u
 meas tran hdb_w find v(hd_bias) at=3.5u

@@ -197,6 +197,9 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
 
 
+HOLD = re.compile(r"^bhold_\w+ (\S+) 0 i = time > 0 \? 0 : 1\*\(v\(\1\) - (.+)\)$")
+
+
 def inline(text, seen=()):
     """TEXT with each .include of a file under benches/ replaced by that file (others kept)."""
     out = []
@@ -240,6 +243,13 @@ def statements(text, vdd, code):
             joined.append(line)
     out = []
     for line in joined:
+        # a start-state hold (una.pattern.hold_line) is compared as the .ic it stands for; its option
+        # (the direct operating-point iteration skipped) has no .ic counterpart
+        hold = HOLD.match(line)
+        if hold:
+            line = f".ic v({hold[1]})={hold[2]}"
+        if line.lower() == pattern.HOLD_OPTION:
+            continue
         line = re.sub(r"\{([^}]*)\}", lambda m: repr(evaluate(m[1], vdd, code)), line.lower())
         parts = [token(p) for p in re.split(r"[\s()=,]+", line) if p]
         out.append(tuple(parts))
@@ -328,6 +338,12 @@ def test_the_comparison_sees_a_changed_level_threshold_and_ic():
         assert a in old, a
         with pytest.raises(AssertionError):
             assert_same_deck(statements(new, 0.5, CODE), statements(old.replace(a, b, 1), 0.5, CODE))
+    # and a start value of the new deck's holds
+    held = inline(new)
+    a = "bhold_w0_b0_q xdut.xcol0.q0 0 i = time > 0 ? 0 : 1*(v(xdut.xcol0.q0) - 0)"
+    assert a in held, a
+    with pytest.raises(AssertionError):
+        assert_same_deck(statements(held.replace(a, a[:-2] + "0.05)", 1), 0.5, CODE), statements(old, 0.5, CODE))
 
 
 def test_committed_generated_files_are_the_generators(tmp_path):

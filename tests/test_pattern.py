@@ -1,6 +1,7 @@
 """pattern.py: the specification's pattern, its stimulus, .ic and measures (levels as {vdd}
 expressions), and the checker on small synthetic figure sets (no ngspice)."""
 
+import os
 import re
 
 import pytest
@@ -129,10 +130,41 @@ def test_stimulus_t0_and_idle():
 
 def test_ic_lines():
     text = P.ic_lines(STATE, probe)
-    lines = [ln for ln in text.splitlines() if ln.startswith(".ic")]
-    assert len(lines) == 256
-    assert ".ic v(xdut.xcol0.q0)={vdd} v(xdut.xcol0.qb0)=0" in lines  # w0 b0 = 1
-    assert ".ic v(xdut.xcol1.q0)=0 v(xdut.xcol1.qb0)={vdd}" in lines  # w0 b1 = 0
+    assert not any(ln.startswith(".ic") for ln in text.splitlines())
+    lines = [ln for ln in text.splitlines() if ln.startswith("bhold_")]
+    assert len(lines) == 512
+    assert len(set(ln.split()[0] for ln in lines)) == 512  # every hold its own element
+    # w0 b0 = 1, w0 b1 = 0; each hold acts in the operating point only (time = 0)
+    assert "bhold_w0_b0_q xdut.xcol0.q0 0 i = time > 0 ? 0 : 1*(v(xdut.xcol0.q0) - {vdd})" in lines
+    assert "bhold_w0_b0_qb xdut.xcol0.qb0 0 i = time > 0 ? 0 : 1*(v(xdut.xcol0.qb0) - 0)" in lines
+    assert "bhold_w0_b1_q xdut.xcol1.q0 0 i = time > 0 ? 0 : 1*(v(xdut.xcol1.q0) - 0)" in lines
+    assert P.HOLD_OPTION in text.splitlines()
+
+
+def test_hold_line():
+    assert P.hold_line("a_1", "x.q", "{vdd}") == "bhold_a_1 x.q 0 i = time > 0 ? 0 : 1*(v(x.q) - {vdd})"
+    with pytest.raises(UnaError):
+        P.hold_line("x.q", "x.q", "0")
+    with pytest.raises(UnaError):
+        P.hold_line("", "x.q", "0")
+
+
+def test_probe_names_are_the_columns_storage_ports():
+    """A hold on a misspelt node makes a node of its own (an .ic there only warned): every node the
+    benches hold or probe must be a storage port of una_column (q<w>, qb<w>), which the drawn column
+    labels, of an instance xcol<b> of spice/una_sram.spice."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    column = open(os.path.join(root, "spice", "una_column.spice")).read()
+    ports = column.split(".subckt una_column", 1)[1].split("\n")[0].split()
+    tiling = open(os.path.join(root, "spice", "una_sram.spice")).read()
+    for w in range(16):
+        for b in range(16):
+            q, qb = P.default_probe(w, b)
+            assert q == f"xdut.xcol{b}.q{w}" and qb == f"xdut.xcol{b}.qb{w}"
+            assert f"\nxcol{b} " in tiling
+    # the cell's storage nodes are the column's nets q<w>, qb<w>: in the schematic as cell ports
+    for w in range(16):
+        assert f"xcell{w} bl wl{w} wln{w} q{w} qb{w} " in column
     with pytest.raises(UnaError):
         P.ic_lines([[0] * 16] * 15, probe)
     with pytest.raises(UnaError):

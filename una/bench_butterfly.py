@@ -12,7 +12,7 @@ import re
 from typing import Sequence
 
 from . import bench_common as common
-from . import spice
+from . import pattern, spice
 from .corner import Paths, Point
 from .errors import UnaError
 
@@ -36,6 +36,9 @@ def cmd_butterfly(argv: Sequence[str]) -> int:
     phase = spice.run(spice.compose(header, paths.netlist, [], body, f"una-sram write phase at {title}"),
                       paths.folder, "writephase", minutes=common.MINUTES)
     levels = phase.require(["wl_w", "wln_w", "hdb_w", "wl_boost_mv", "wln_boost_mv", "hd_bias_mv"])
+    # the written row's cells start opposite to their data (even columns write 1): Q = 0 in even columns
+    common.check_pairs(phase.values, [(f"q_s{b}", f"qb_s{b}", b % 2) for b in range(pattern.BITS)], point.vdd,
+                       "write phase start check")
     body = (common.BENCHES / "butterfly.sp").read_text()
     body, count = WRITE_LEVELS.subn(f".param hd_write={levels['hdb_w']:.6g} wl_write={levels['wl_w']:.6g} "
                                     f"wln_write={levels['wln_w']:.6g}", body)

@@ -68,12 +68,14 @@ def deck_text() -> str:
         ".include ../spice/una_sram.spice",
         ".include macro.inc",
         pattern.stimulus(OPS).rstrip("\n"),
-        "* start state: even columns store 0, odd columns store 1",
+        "* start state: even columns store 0, odd columns store 1, held in the operating point only",
     ]
+    lines.append(pattern.HOLD_OPTION)
     for w in range(pattern.WORDS):
         for b in range(pattern.BITS):
             q, qb = probe(w, b)
-            lines.append(f".ic v({q})={'{vdd}' if start[w][b] else '0'} v({qb})={'0' if start[w][b] else '{vdd}'}")
+            lines.append(pattern.hold_line(f"w{w}_b{b}_q", q, "{vdd}" if start[w][b] else "0"))
+            lines.append(pattern.hold_line(f"w{w}_b{b}_qb", qb, "0" if start[w][b] else "{vdd}"))
     lines.append(f"* start (10 ns) and end-of-test (100 ns before clk falls in cycle {LAST}) states of every cell")
     for w in range(pattern.WORDS):
         for b in range(pattern.BITS):

@@ -37,8 +37,9 @@ def write_standby_deck(path: Path) -> Path:
     """benches/standby.sp, generated: three macros (all 0, all 1, checkerboard) in standby."""
     lines = ["* una-sram standby bench: supply current with the clock stopped low and wr_en low, the worst of",
              "* all-0, all-1 and checkerboard data [R8] (three whole macros, each on its own supply), taken as",
-             "* the average over the late window 40..60 us of a transient. Each cell is set by .ic and checked at",
-             "* the start and at the end (post script: python3 -m una standby-post). The whole deck is",
+             "* the average over the late window 40..60 us of a transient. Each cell is held in its state in the",
+             "* operating point only (una.pattern.hold_line), checked at the start and at the end (post script:",
+             "* python3 -m una standby-post). The whole deck is",
              "* generated: signoff runs it as it is (a plain deck, levels from {vdd}).",
              ".include ../spice/una_sram.spice",
              "vclk clk 0 0", "vwr wr_en 0 0", "va a0 0 0", "vdin din0 0 0", "vtr trim0 0 0", "vtr2 trim2 0 {vdd}"]
@@ -47,12 +48,14 @@ def write_standby_deck(path: Path) -> Path:
         lines.append(f"vvdd_{m} vdd_{m} 0 {{vdd}}")
         lines.append(f"x{m} clk wr_en a0 a0 a0 a0 " + " ".join(["din0"] * pattern.BITS) + f" trim0 trim0 trim2 {douts} vdd_{m} 0 una_sram")
         lines += [f"c{m}_dout{b} {m}_dout{b} 0 20f" for b in range(pattern.BITS)]
+    lines.append(pattern.HOLD_OPTION)
     for m, data in STANDBY_DATA.items():
         for w in range(pattern.WORDS):
             for b in range(pattern.BITS):
                 q = "{vdd}" if data(w, b) else "0"
                 qb = "0" if data(w, b) else "{vdd}"
-                lines.append(f".ic v(x{m}.xcol{b}.q{w})={q} v(x{m}.xcol{b}.qb{w})={qb}")
+                lines.append(pattern.hold_line(f"{m}_w{w}_b{b}_q", f"x{m}.xcol{b}.q{w}", q))
+                lines.append(pattern.hold_line(f"{m}_w{w}_b{b}_qb", f"x{m}.xcol{b}.qb{w}", qb))
     for m in STANDBY_DATA:
         for when, t in (("s", "10n"), ("e", "60u")):
             for w in range(pattern.WORDS):

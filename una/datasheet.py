@@ -80,8 +80,12 @@ def where_text(corner: str, vdd, temp) -> str:
     return f"{corner} {v:g} V {t:g} C"
 
 
+ALSO: Dict[str, str] = {}  # spec folder -> the name of its run, for values taken from it (--also)
+
+
 def bench_figure(specs: Sequence[Path], bench: str, name: str, point) -> Tuple[Optional[float], str]:
     for spec in reversed(specs):
+        tag = f"[{ALSO[str(spec)]}]" if str(spec) in ALSO else ""
         folder = spec / bench / folder_name(*point)
         log = next((folder / n for n in ("command.log", "run.log") if (folder / n).is_file()), None)
         if log is None:
@@ -92,7 +96,7 @@ def bench_figure(specs: Sequence[Path], bench: str, name: str, point) -> Tuple[O
         for line in reversed(text.splitlines()):
             m = _FIG.match(line)
             if m and m["name"] == name:
-                return float(m["value"]), ""
+                return float(m["value"]), tag
         err = next((ln for ln in text.splitlines() if ln.startswith("una: error")), "")
         if err:
             return None, err[len("una: error: "):][:80].rstrip() + "..."
@@ -183,8 +187,16 @@ def cmd_datasheet_tables(argv: Sequence[str]) -> int:
     parser.add_argument("--into", default="", help="write between the markers '<!-- MARKER: generated ...' and "
                         "'<!-- end of MARKER -->' of this file instead of printing")
     parser.add_argument("--marker", default="tables")
+    parser.add_argument("--also", action="append", default=[], metavar="NAME=FOLDER",
+                        help="a later run's spec folder whose values are marked [NAME]")
     args = parser.parse_args(argv)
     specs = [Path(s) for s in args.spec]
+    for item in args.also:
+        name, _, folder = item.partition("=")
+        if not name or not folder:
+            raise UnaError(f"--also {item!r}: NAME=FOLDER expected")
+        ALSO[folder] = name
+        specs.append(Path(folder))
     for s in specs:
         if not s.is_dir():
             raise UnaError(f"{s} is not a run's spec folder")

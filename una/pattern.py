@@ -291,15 +291,42 @@ def stimulus(ops: Sequence[Op], t0: float = 0.0) -> str:
     return "\n".join(lines) + "\n"
 
 
+HOLD_G = 1.0  # S: the start-state hold's conductance (doc/numerics.md, study 3)
+HOLD_OPTION = ".option noopiter"
+
+
+def _plain_name(name: str) -> bool:
+    return bool(name) and all(c.isalnum() or c == "_" for c in name)
+
+
+def hold_line(name: str, node: str, level: str) -> str:
+    """A start-state hold in place of ``.ic v(NODE)=LEVEL``: a B-source that ties NODE to LEVEL
+    through HOLD_G in the operating point (ngspice evaluates it there at time = 0) and carries no
+    current, with no derivative, in the transient (time > 0). LEVEL is a parameter text such as
+    "{vdd}" or "0". ngspice forces an .ic node by clearing its matrix row on every load of the
+    operating point, a search over all nodes of the circuit for each held node; with the 512 held
+    nodes of the macro that cost 57..86 s a deck (doc/runtimes.md, fourth round). Through 1 S the
+    leakage that a held node holds against moves it by a few nV (doc/numerics.md, study 3).
+    A hold on a node that does not exist makes that node rather than failing as .ic's warning did:
+    tests/test_pattern.py checks the probe names against the column's ports."""
+    if not _plain_name(name):
+        raise UnaError(f"hold name {name!r} is not a plain element name")
+    return f"bhold_{name} {node} 0 i = time > 0 ? 0 : {HOLD_G:g}*(v({node}) - {level})"
+
+
 def ic_lines(state, probe: Probe) -> str:
-    """``.ic`` lines setting every cell's Q (= the stored bit) and QB (its inverse), levels 0 and
-    {vdd}."""
+    """The start state: every cell's Q (= the stored bit) and QB (its inverse), levels 0 and {vdd},
+    held in the operating point by hold_line(), and ngspice's direct operating-point iteration
+    skipped (HOLD_OPTION: with the held cells it fails after its 100 iterations and gmin stepping
+    finds the point anyway)."""
     mem = _check_state(state)
-    lines = ["* una start state: Q = stored bit, QB = its inverse"]
+    lines = ["* una start state: Q = stored bit, QB = its inverse, held in the operating point only",
+             HOLD_OPTION]
     for w in range(WORDS):
         for b in range(BITS):
             qn, qbn = probe(w, b)
-            lines.append(f".ic v({qn})={_level(mem[w][b])} v({qbn})={_level(1 - mem[w][b])}")
+            lines.append(hold_line(f"w{w}_b{b}_q", qn, _level(mem[w][b])))
+            lines.append(hold_line(f"w{w}_b{b}_qb", qbn, _level(1 - mem[w][b])))
     return "\n".join(lines) + "\n"
 
 

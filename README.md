@@ -54,7 +54,10 @@ column, C only; una_predec, una_hdbias and, in the butterfly, una_bitcell as **s
 `signoff sim signoff/una_sram.toml predec` at the points named (doc/design-notes.md);
 **[C]** the crossing runs of doc/crossings.md; **[M]** the model bench at the 20 points of
 model_read_access, `signoff sim signoff/una_sram.toml model --corner tt,ss,ff,sf,fs` (2026-12-24,
-on the circuits of [A]; doc/datasheet.md, section 6). Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
+on the circuits of [A]; doc/datasheet.md, section 6); **[V]** single benches rerun with the start
+state held by B-sources in the operating point in place of .ic (2026-12-24 06:36, `signoff sim
+signoff/una_sram.toml BENCH ... -j 1`: access, standby, trim, butterfly, column, pattern and model at
+tt, standby at ff 70 C 0.55 V; doc/runtimes.md, fourth round). Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
 OPEN for both configurations (exit 0), every miss in signoff/pending. In signoff/una_column.toml
 signoff fails the column's rows while una_predec and una_hdbias have no layout; the table gives
 each row's own figure on that netlist.
@@ -74,7 +77,7 @@ each row's own figure on that netlist.
 | unselected cells of writing columns, 40 seeds (unselected_hold, project row) | 0 bits | | fs 70 C 0.45 V: 29..32 bits in every seed: the 16 written cells do not flip (no boost there) and their reads fail; no unselected cell was lost in any seed [A] | pending |
 | the drawn column alone (una_column: column_bit_errors; column_typical at tt) | 0 bits | 0 [A] | 0 at 16 of 20 points; 16 at ss 0 C 0.45 V, 24 at sf 0 C 0.45 V, 16 at sf 0 C 0.55 V, 32 at fs 70 C 0.45 V [A] | pending |
 | address-unique and solid march (march, project row) | 0 bits | 0 (read 0.215 us, write 0.625 us) [A] | | met on the schematic blocks |
-| standby current, clock stopped (standby_current) | <= 3 uA at ff 70 C 0.55 V | | no figure: the bench did not finish in 30 minutes [A] (2.38 uA on the first cut) | pending |
+| standby current, clock stopped (standby_current) | <= 3 uA at ff 70 C 0.55 V | | 1.664 uA at ff 70 C 0.55 V [V] (in [A] the bench did not finish in 30 minutes: the operating point of three macros with 1,536 .ic nodes; the start state is now held by B-sources at time 0, doc/design-notes.md) | met on the schematic blocks [V] |
 | average power over the pattern (average_power) | <= 1 uW | 0.245 uW [A] | | met on the schematic |
 | pattern at 0.40 V (pattern_0v40, stretch) | 0 | 0 bits at tt 0.40 V [A] | | met (stretch) |
 | assisted against held write (assist_speedup, stretch) | >= 2x | 1.58x [A] | | missed (stretch) |

@@ -14,6 +14,10 @@ Runs cited (each figure names one):
   vdd=0.5 --at temp=27 --out build/signoff/model_tt27` (section 6).
 - **[K]** the comparison with a standard 6T cell, `make compare-6t` (three `signoff sim ...
   compare6t` points), 2026-12-24 04:51 (section 4).
+- **[V]** single benches rerun with the start state held by B-sources in the operating point in
+  place of .ic (2026-12-24 06:36, `signoff sim signoff/una_sram.toml BENCH ... -j 1`): the standby
+  current (its bench did not finish in [A]) and checks that the other figures did not move
+  (doc/runtimes.md, fourth round).
 - **[F]** the planted model fault by hand: tests/faults/wl_wire_estimate_unit.patch applied to a
   copy, then the model bench at tt 0.5 V 27 C (section 6).
 
@@ -94,7 +98,8 @@ inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us 
   the TG must beat; a column writing 0 keeps its rails.
 - **Standby:** precharge with the clock stopped; the generator is off (gen_en follows wr_en) but
   its always-on keeper slice holds hd_bias on its 6.3 pF reservoir. The standby current is bound at
-  3 uA at ff 70 C 0.55 V (standby_current); the bench gave no figure in [A] (section 6).
+  3 uA at ff 70 C 0.55 V (standby_current): 1.664 uA there, the worst of all-0, all-1 and
+  checkerboard data [V] (section 5).
 
 ## 2. Trim
 
@@ -169,8 +174,9 @@ the same sizes does not.
 
 The tables below hold every row of the specification and the project's own rows at every point
 where it is bound, with its limit and its margin (positive where met). They were written by
-`python3 -m una datasheet-tables` from the runs' folders: [A] for every row but model_read_access,
-[M] for model_read_access; each table's first line says what was simulated. "no figure" is a point
+`python3 -m una datasheet-tables` from the runs' folders: [A] for every row but the model's, [M]
+for model_read_access and model_typical, and [V] for standby_current (a value so marked); each
+table's first line says what was simulated. "no figure" is a point
 where the bench printed an error instead of a value: the reason is its first words; every such point
 and every miss is an open item in signoff/pending.
 
@@ -257,7 +263,7 @@ and every miss is an open item in signoff/pending.
 
 | point | idd_ua (uA) | margin | verdict |
 |---|---|---|---|
-| ff 0.55 V 70 C | no figure: standby printed no idd_ua | - | not met |
+| ff 0.55 V 70 C | 1.664 ([V]) | +1.336 | met |
 
 **average_power** (Average power over the pattern at 200 kHz); limit <= 1 uW; transistors: the column extracted, una_predec and una_hdbias as schematics; run A.
 

@@ -115,6 +115,20 @@ with `.lib .../combined/sky130.lib.spice <corner>` at the stated point.
 - **.ic on a wrong node is only a warning in ngspice** (`IC on non-existent node ..., ignored`), so a
   cell can start unset. Fix: una/spice.py treats that line as an error; every bench also checks
   |Q - QB| at the start [R8].
+- **ngspice's .ic is slow in the operating point of a large circuit**: it forces each held node by
+  clearing that node's matrix row on every load, with a search over all nodes for each entry, so the
+  512 held nodes of the macro cost 0.3 s an iteration (86 s of the pattern deck's operating point,
+  and the three-macro standby deck never left its operating point in 30 minutes). Fix: the cells are
+  held by B-sources that act at time = 0 only (una.pattern.hold_line; doc/numerics.md, study 3), with
+  `.option noopiter`. A hold on a misspelt node makes a new node and holds nothing (no warning, unlike
+  .ic), and a start check that measures the same misspelt name reads that new node: the names come
+  from one probe (una.pattern.default_probe), which tests/test_pattern.py holds to the column's
+  storage ports; every bench that holds cells also checks them at 10 ns, the write-phase deck too.
+- **ngspice 45's last operating-point fallback ignores .ic**: where gmin and source stepping fail it
+  runs a transient operating point, which left every held cell flipped (seen with gminsteps=4). The
+  start checks catch it.
+- **The assist figure is 10% low at the 100 ns step** (1.58x against 1.76x from 20 ns down): its
+  held write of 1 is a slow fight that 100 ns steps do not resolve (doc/numerics.md). Open.
 - **ngspice exits 0 after failed measures, `no such vector` and `Undefined parameter`.** Fix: runs are
   judged by their log (una/spice.py), never by the exit code.
 - **`.meas` does not take v(a,b)** (no such vector). Fix: `when v(q)=v(qb)`.
