@@ -235,3 +235,15 @@ pattern points took 953..1,468 s then, against 403 s for ss 0 C 0.45 V alone). T
 signoff takes the rows and the two sign-offs sharing the 8 cores (sixteen runs at once at the start)
 set the rest of the wall time; the decks' own time is as above.
 
+
+### The holds on the refactored decks ([V] of README.md, 2026-12-24 06:36..06:50, -j 1, seven runs at once)
+
+The same holds, written by the generators of the one-module-a-bench code into benches/*_ic.inc,
+benches/column.sp and benches/standby.sp, rerun by `signoff sim signoff/una_sram.toml BENCH --corner
+... -j 1 --out build/signoff/v_BENCH`: access at tt 0 C 0.45 V 0.86559 us read, 2.297 us write (the
+model bench before them, [M]: 0.86568, 2.2964); pattern at tt 0.5 V 27 C 0 bit errors, 0.20954 us,
+1.8226 us, 0.24489 uW ([A]: 0, 0.210, 1.823, 0.24482); trim at tt virGND 103.41, 82.91, 118.50 and
+109.72 mV at 0 C 0.45, 0 C 0.55, 70 C 0.45 and 70 C 0.55 V ([A]: 103.33, 81.92, 118.49, 109.80, the
+0 C 0.55 V point 1.2% higher); the column at fs 0 C 0.45 V 0 bit errors in 30 s; the butterfly at tt
+0 C 0.45 V, two samples, read SNM 122.9 and 137.1 mV; the model at tt 0.5 V 27 C 2.79% (as [M]);
+standby at ff 70 C 0.55 V 1.664 uA in about 2 minutes.
