@@ -57,7 +57,11 @@ model_read_access, `signoff sim signoff/una_sram.toml model --corner tt,ss,ff,sf
 on the circuits of [A]; doc/datasheet.md, section 6); **[V]** single benches rerun with the start
 state held by B-sources in the operating point in place of .ic (2026-12-24 06:36, `signoff sim
 signoff/una_sram.toml BENCH ... -j 1`: access, standby, trim, butterfly, column, pattern and model at
-tt, standby at ff 70 C 0.55 V; doc/runtimes.md, fourth round). Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
+tt, standby at ff 70 C 0.55 V; doc/runtimes.md, fourth round); **[B]** `.ci/run` on a clean clone of
+commit 7da89c0 (the circuits of [A], the benches of [V], the model of [M]) with an empty HOME,
+2026-12-24 06:51..07:52: exit 0 after 3634 s (60 min 34 s), both configurations SIGNOFF OPEN, the
+planted faults caught (the model's by model_typical); its figures agree with [A], [M] and [V]
+except where said. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
 OPEN for both configurations (exit 0), every miss in signoff/pending. In signoff/una_column.toml
 signoff fails the column's rows while una_predec and una_hdbias have no layout; the table gives
 each row's own figure on that netlist.
@@ -82,7 +86,7 @@ each row's own figure on that netlist.
 | pattern at 0.40 V (pattern_0v40, stretch) | 0 | 0 bits at tt 0.40 V [A] | | met (stretch) |
 | assisted against held write (assist_speedup, stretch) | >= 2x | 1.58x [A] | | missed (stretch) |
 | virGND at the untrimmed code (virgnd_untrimmed, reported) | none | | 66.7..127.9 mV over the 20 points [A] | reported |
-| model read access against the transistors (model_read_access; model_typical at tt 0.5 V 27 C, project row) | <= 20 % | 2.8% (0.208 us model, 0.214 us transistors) [M] | 0.1..11.3% at the 15 points where the transistors gave a figure (tt 0 C 0.45 V: 0.834 against 0.866 us); no figure at ss 0 C 0.45 V, sf 0 C (both supplies), fs 0 C 0.45 V and fs 70 C 0.45 V, where the access bench had reads or writes that did not happen [M] | pending (model_typical met) |
+| model read access against the transistors (model_read_access; model_typical at tt 0.5 V 27 C, project row) | <= 20 % | 2.8% (0.208 us model, 0.214 us transistors) [M] | 0.1..11.3% at the 15 points where the transistors gave a figure (tt 0 C 0.45 V: 0.834 against 0.866 us) [M]; 0.1..8.2% at the same points in [B], where the access bench's start state was held by B-sources (at ff 70 C 0.55 V its read access rose from 0.0498 to 0.0556 us, as the pattern's 0.0563 us; 11.3% to 0.2%); no figure at ss 0 C 0.45 V, sf 0 C (both supplies), fs 0 C 0.45 V and fs 70 C 0.45 V, where the access bench had reads or writes that did not happen [M] | pending (model_typical met) |
 
 The butterfly's write-phase levels (WL above vdd / WLN below vss, 3.5 us into the write, mean of 40
 seeds [A]): tt 0 C 197 / 273 mV, tt 70 C 289 / 254, ff 0 C 302 / 279, ff 70 C 81 / 191, ss 70 C

@@ -79,8 +79,8 @@ inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us 
 |---|---|---|
 | setup of wr_en, a0..a3, din before clk rises | >= 1 us | the benches give 1.25 us; the generator runs from buffered wr_en, so it starts with the setup [R3] |
 | hold after clk falls | >= 1 us | inputs do not move while clk is high: there are no latches |
-| read access, clk rising to dout falling on a read of 0 | <= 2 us at ss 0 C 0.45 V (read_access) | 0.866 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 0.210 us at tt 0.5 V 27 C, 1.470 us at fs 0 C 0.45 V; no figure at ss 0 C 0.45 V (section 6) |
-| write time, clk rising to the written cell's Q/QB crossing | <= 1 us at ss 0 C 0.45 V (write_time) | 2.296 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 1.823 us at tt 0.5 V 27 C; missed (section 6) |
+| read access, clk rising to dout falling on a read of 0 | <= 2 us at ss 0 C 0.45 V (read_access) | 0.866 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 0.210 us at tt 0.5 V 27 C, 1.470 us at fs 0 C 0.45 V; no figure at ss 0 C 0.45 V (section 5) |
+| write time, clk rising to the written cell's Q/QB crossing | <= 1 us at ss 0 C 0.45 V (write_time) | 2.296 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 1.823 us at tt 0.5 V 27 C; missed (section 5) |
 | dout valid | from the access time until clk falls | dout returns to 1 in precharge (BL precharged high) |
 
 ### 1.4 Operation
@@ -115,10 +115,10 @@ the level at 27 C 0.5 V and the largest step between codes, are:
 | sf | 0 | 85.5 mV | 2.67 mV |
 | fs | 3 | 87.5 mV | 3.95 mV |
 
-At four of the five processes the search ends at code 0, the end of the range: the untrimmed level
-(code 4) lies above 87.5 mV there, and the range has no lower code left to take (virgnd_untrimmed,
-66.7..127.9 mV over the 20 points [A]). virGND with the held code against temperature is plotted in
-section 8.
+At four of the five processes the search picks code 0, an end of the range, whose level there lies
+within 2 mV of the 87.5 mV aim (85.5..88.1 mV). virGND in a write with the untrimmed code 4 spans
+66.7..127.9 mV over the 20 points (virgnd_untrimmed [A]). virGND with the held code against
+temperature is plotted in section 7.3.
 
 ## 3. Changes from the published cell, and why
 
@@ -134,7 +134,7 @@ figure that decided it; the design notes (doc/design-notes.md) hold every failur
 | write overdrive | WL and WLN at the rails | in the write phase the addressed row's WL is bootstrapped above vdd and WLN below vss (0.766 V and -0.279 V at tt 0 C 0.45 V [M]) | without it, the write of 1 at sf 0 C stalls with Q at 0.094 V (ideal BL), and the corner study of the overdrive counted 8 of 40 writes failing over the 20 points with no overdrive against 6 with 200 mV both ways (the word-line overdrive study, section 1); the write of 1 flips at sf 0 C only from about 0.3 V of overdrive, where the boosted NMOS carries it |
 | write assist | virGND raised and virVDD lowered | din-following virGND assist only: a column writing 1 takes virgnd to hd_bias; a column writing 0 keeps its rails [R1] | columns writing 0 must not load hd_bias (the design review, R1); a virVDD droop of 75 mV made the write of 0 fail at ss 0 C and sf 0 C once the TG is overdriven, 50 mV at sf 0 C, while no droop wrote both (0.27 and 1.08 us): QB must rise through a pull-up sourced by the drooped rail, and Q falls through the overdriven TG in 20 ns, so the droop helps nothing (doc/design_review.rst, case 4) |
 | generated hd_vdd | virVDD level | none: the pull-ups sit on vdd, so no hd_vdd is generated; hd_bias alone is generated, trimmed, from replicas of the cell's pull-down | the virVDD droop was removed (row above); hd_bias is a ratio of like lvt devices in weak inversion, Vt ln(1 + S1/S2), free of Vth and vdd to first order, with a 3-bit trim (section 2) |
-| devices | the paper's 130 nm process, 180..200 mV | nfet_01v8_lvt and pfet_01v8_lvt throughout the slow path, 0.45..0.55 V | standard-Vt PMOS gives nA at best at 0.45 V; the lvt PMOS at L = 0.35 um is a leaky bin (99 nA off at ff 70 C 0.55 V against 7.2 nA at L = 0.5), so no lvt PMOS at L = 0.35 holds a node off; the lvt NMOS is weakest at L = 0.15 um (0.76 nA at ss 0 C against 20 nA at L = 0.5) (device sweeps, design notes). The macro was not run below 0.40 V: 0.45 V is the specification's lowest supply, and 0.40 V its stretch row (pattern_0v40: 0 bit errors at tt [A]) |
+| devices | sub-200 mV operation (the reproduction report runs it at 180 mV) | nfet_01v8_lvt and pfet_01v8_lvt throughout the slow path, 0.45..0.55 V | standard-Vt PMOS gives nA at best at 0.45 V; the lvt PMOS at L = 0.35 um is a leaky bin (99 nA off at ff 70 C 0.55 V against 7.2 nA at L = 0.5), so no lvt PMOS at L = 0.35 holds a node off; the lvt NMOS is weakest at L = 0.15 um (0.76 nA at ss 0 C against 20 nA at L = 0.5) (device sweeps, design notes). The macro was not run below 0.40 V: 0.45 V is the specification's lowest supply, and 0.40 V its stretch row (pattern_0v40: 0 bit errors at tt [A]) |
 
 ## 4. The cell against a standard 6T cell of the same sizes
 
@@ -551,6 +551,6 @@ signoff/pending lists every row not met and every part not built, with its best 
 the predecoder (una_predec, fourth cut; five cuts recorded in doc/design-notes.md) leaves the WL
 late or missing at ss 0 C and sf 0 C and gives no boost at fs 70 C 0.45 V, which fails the pattern
 there, leaves read_access and write_time without a figure at ss 0 C 0.45 V, and the model with no
-transistor figure to be held to at those points; the write time misses 1 us; virGND leaves its
-window at the hot corners; the standby bench has given no figure; una_predec and una_hdbias are
-not drawn.
+transistor figure to be held to at those points; at fs 0 C 0.45 V the access bench's read after the cold
+write starts with BL not restored; the write time misses 1 us; virGND leaves its window at the hot
+corners; the CI run takes more than 60 minutes; una_predec and una_hdbias are not drawn.

@@ -247,3 +247,15 @@ model bench before them, [M]: 0.86568, 2.2964); pattern at tt 0.5 V 27 C 0 bit e
 0 C 0.55 V point 1.2% higher); the column at fs 0 C 0.45 V 0 bit errors in 30 s; the butterfly at tt
 0 C 0.45 V, two samples, read SNM 122.9 and 137.1 mV; the model at tt 0.5 V 27 C 2.79% (as [M]);
 standby at ff 70 C 0.55 V 1.664 uA in about 2 minutes.
+
+## The CI run [B] (README.md): 60 min 34 s
+
+`.ci/run` on a clean clone of commit 7da89c0 with an empty HOME, 2026-12-24 06:51:10..07:51:44,
+8 cores, nothing else on the machine: exit 0 after 3634 s. When each bench's runs went (first and
+last file of its run folders): pattern 06:51..07:44 (the 20 corner points by about 07:15; the
+typical point and 0.40 V, which rows further down the locked list ask for, 07:29..07:44), access
+07:14..07:15, butterfly 07:14..07:24, trim 07:24..07:31, standby 07:28..07:30 (it finished, in about
+2 minutes), model 07:29..07:40, assist 07:34, hdbias 07:35..07:36, column 07:36..07:39, march
+07:38..07:50, then the fault check (84 s: the model at tt 0.5 V 27 C with the planted fault). The
+march's one run (about 12 minutes) started last and ran alone for its last six minutes; the march is
+now the first of the project's rows, which is to start it at about 07:35. Not measured yet.
