@@ -61,7 +61,8 @@ tt, standby at ff 70 C 0.55 V; doc/runtimes.md, fourth round); **[B]** `.ci/run`
 commit 7da89c0 (the circuits of [A], the benches of [V], the model of [M]) with an empty HOME,
 2026-12-24 06:51..07:52: exit 0 after 3634 s (60 min 34 s), both configurations SIGNOFF OPEN, the
 planted faults caught (the model's by model_typical); its figures agree with [A], [M] and [V]
-except where said. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
+except where said; **[C]** the same on commit e47be9b (the march first of the project's rows),
+2026-12-24 07:53..08:45: exit 0 after 3112 s (51 min 52 s), both SIGNOFF OPEN, faults caught. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
 OPEN for both configurations (exit 0), every miss in signoff/pending. In signoff/una_column.toml
 signoff fails the column's rows while una_predec and una_hdbias have no layout; the table gives
 each row's own figure on that netlist.
@@ -94,8 +95,8 @@ seeds [A]): tt 0 C 197 / 273 mV, tt 70 C 289 / 254, ff 0 C 302 / 279, ff 70 C 81
 sf 0 C and fs 70 C (the WL is not open at that instant). The predecoder's own figures at nine points
 are in doc/design-notes.md ([P]).
 
-The whole [A] took 91 min 23 s of wall time on 8 cores (doc/runtimes.md), over the 60 minutes asked
-(signoff/pending, ci_runtime).
+The whole [A] took 91 min 23 s of wall time on 8 cores; [B] 60 min 34 s; [C], the current
+benches and row order, 51 min 52 s, under the 60 minutes asked (doc/runtimes.md).
 
 ![Butterfly curves, tt 0 C 0.45 V, 40 seeds (`make butterfly` of 2026-12-24 02:23 on the circuits of run [A]; its plot step run by hand, as the sim step exits 1 on the write-margin miss)](doc/butterfly.png)
 

@@ -553,4 +553,4 @@ late or missing at ss 0 C and sf 0 C and gives no boost at fs 70 C 0.45 V, which
 there, leaves read_access and write_time without a figure at ss 0 C 0.45 V, and the model with no
 transistor figure to be held to at those points; at fs 0 C 0.45 V the access bench's read after the cold
 write starts with BL not restored; the write time misses 1 us; virGND leaves its window at the hot
-corners; the CI run takes more than 60 minutes; una_predec and una_hdbias are not drawn.
+corners; una_predec and una_hdbias are not drawn.

@@ -41,7 +41,7 @@ first 40 minutes): 91 min 23 s (5483 s). The column's sign-off took 870 s of spe
 the macro's spec check 5477 s: signoff runs the benches one after another (pattern, butterfly,
 trim, column, hdbias, access, assist, standby, march), so each bench's last long runs leave cores
 idle, and the standby bench ran into its 30-minute guard. Over the 60 minutes asked
-(signoff/pending, ci_runtime).
+(signoff/pending, ci_runtime, in that run; met since by run [C], below).
 
 ## The model bench (run [M], 2026-12-24 05:34..05:58, five runs at once beside two others)
 
@@ -259,3 +259,9 @@ typical point and 0.40 V, which rows further down the locked list ask for, 07:29
 07:38..07:50, then the fault check (84 s: the model at tt 0.5 V 27 C with the planted fault). The
 march's one run (about 12 minutes) started last and ran alone for its last six minutes; the march is
 now the first of the project's rows, which is to start it at about 07:35. Not measured yet.
+
+## The CI run [C] (README.md): 51 min 52 s
+
+`.ci/run` on a clean clone of commit e47be9b (the march first of the project's rows) with an empty
+HOME, 2026-12-24 07:53..08:45, 8 cores, nothing else on the machine: exit 0 after 3112 s, under the
+60 minutes asked. The macro's spec check took 3016 s (3542 s in [B]) and the fault check 89 s.
