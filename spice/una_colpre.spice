@@ -1,6 +1,7 @@
 * una_colpre: bitline precharge, leakage keeper, high-trip skewed read inverter and dout driver of one
 * column. dout = Q of the selected cell (BL high reads 1), valid from the access time after clk rises
-* until clk falls; dout returns to 1 in precharge.
+* until clk falls; dout returns to 1 in precharge, except at fs 0 C 0.45 V, where after a write of 0
+* BL is not restored in the precharge and dout can stay low until the next access (doc/design-notes.md).
 * Ports: bl pre_b dout vdd vss. pre_b low = precharge on.
 * Junctions: ad = as = W * 0.29 um, pd = ps = 2 * (W + 0.29 um).
 .subckt una_colpre bl pre_b dout vdd vss

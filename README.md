@@ -42,7 +42,8 @@ Pins (subcircuit `una_sram`, spice/una_sram.spice): clk wr_en a0..a3 din0..din15
 dout0..dout15 vdd vss. clk low precharges; clk high reads (wr_en 0) or writes (wr_en 1). Inputs
 and trim pins do not move while clk is high (there are no latches): setup 1 us before clk rises,
 hold 1 us after it falls. dout is valid from the access time after clk rises until clk falls, and
-returns to 1 in precharge.
+returns to 1 in precharge, except at the slow-NMOS cold corner (fs 0 C 0.45 V), where after a write
+of 0 it can stay low until the next access (BL is not restored in that precharge; doc/design-notes.md).
 
 ## Results
 
@@ -72,10 +73,10 @@ each row's own figure on that netlist.
 | bit errors, checkerboard and inverse, 200 kHz (pattern_bit_errors) | 0 | 0 [A] (pattern_typical) | 0 at 15 of the 20 points; 768 at ss 0 C 0.45 V, 32 at ss 0 C 0.55 V, 384 at sf 0 C 0.45 V, 384 at sf 0 C 0.55 V, 376 at fs 70 C 0.45 V: writes whose WL comes late or not at all (una_predec) [A] | pending |
 | bit errors at the typical point (pattern_typical) | 0 | 0 [A] | | met on the schematic blocks |
 | read access, clk to dout, reads of 0 (read_access) | <= 2 us at ss 0 C 0.45 V | 0.210 us [A] | no figure at ss 0 C 0.45 V: 64 reads or writes of the access bench did not happen [A]; in the pattern 0.869 us at tt 0 C 0.45 V, 1.470 us at fs 0 C 0.45 V [A] | pending |
-| write time, clk to the Q/QB crossing (write_time) | <= 1 us at ss 0 C 0.45 V | 1.823 us [A] | no figure at ss 0 C 0.45 V [A]; in the pattern 1.545 us at ss 70 C 0.45 V, 0.706 us at tt 70 C 0.45 V, 2.06 us at fs 0 C 0.45 V [A] | pending |
+| write time, clk to the Q/QB crossing (write_time) | <= 1 us at ss 0 C 0.45 V | not measured with the generator settled: the pattern's largest write, 1.823 us [A], is set by the first writes after the bench's start state, while the generator's bias is still rising (its 8-cycle cut started at 0 V, without the operating point, gives 0.82 us; doc/numerics.md); the march at this point 0.625 us [A] | no figure at ss 0 C 0.45 V [A]; in the pattern, from the same start, 1.545 us at ss 70 C 0.45 V, 0.706 us at tt 70 C 0.45 V, 2.06 us at fs 0 C 0.45 V [A] | pending |
 | read SNM, minimum of 40 seeds (read_snm) | >= 40 mV at 0.45 V | - (tt 0.45 V: 111.4 mV at 0 C, 119.3 mV at 70 C) [A] | minimum 59.9 mV at sf 0 C; 99.5 mV at fs 70 C [A] | met on the schematic |
 | static write margin, 40 seeds, mean - 3 sigma (write_margin, project row) | > 0 at 0.45 V | - (tt 0.45 V: -570 mV at 0 C, 40 seeds from -265 to 179 mV; 122.9 mV at 70 C) [A] | met at ff 0 C (119.5), ff 70 C (53.9), ss 70 C (141.1), sf 70 C (123.8); below zero at ss 0 C, sf 0 C, fs 0 C, fs 70 C, where the cells do not flip on the write phase's levels [A] | pending |
-| virGND in a write, held code (virgnd_write) | 70..110 mV | - | inside at 6 of the 20 points (tt 0 C: 103.3 mV at 0.45 V, 81.9 at 0.55 V; tt 70 C 0.55 V 109.8; ff 0 C 77.9 and 85.4; fs 0 C 0.45 V 73.5); up to 138.4 mV (ff 70 C 0.45 V) where 16 columns write 1 at the hot corners, 68.5 mV at fs 0 C 0.55 V; no figure at ss 0 C 0.45 V, sf 0 C (both supplies) and fs 70 C 0.45 V, where writes failed or the WL never opened [A] | pending |
+| virGND in a write, held code (virgnd_write) | 70..110 mV | - | inside at 5 of the 20 points (tt 0 C: 103.3 mV at 0.45 V, 81.9 at 0.55 V; tt 70 C 0.55 V 109.8; ff 0 C 77.9 and 85.4); fails at fs 0 C 0.45 V in the pattern's writes (8 columns writing 1, the held code 3), though the trim bench's figure (a lone 1 and 0xFFFF into an all-0 array, then a lone 0 over ones) is 73.5 mV there (the pattern bench prints no virGND figure); up to 138.4 mV (ff 70 C 0.45 V) where 16 columns write 1 at the hot corners, 68.5 mV at fs 0 C 0.55 V; no figure at ss 0 C 0.45 V, sf 0 C (both supplies) and fs 70 C 0.45 V, where writes failed or the WL never opened [A] | pending |
 | generator settled, from wr_en (generator_startup) | <= 3.5 us | - | 0.1..3.375 us at the 14 points where printed (tt 0.10..0.85 us); no figure at 6: hd_bias ends the write outside 70..110 mV (ff 70 C 0.55 V, fs 0 C, fs 70 C 0.55 V, sf 0 C 0.55 V) or the WL never opened (sf 0 C 0.45 V) [A] | pending |
 | loop phase margin, 16 rails loaded (generator_stability) | >= 45 deg | - | 51.1..67.4 deg at all 20 points (tt 55.4..66.7) [A] | met on the schematic |
 | hd_bias settled before the WL (settle_before_wl, project row) | margin >= 0 | | +0.109 us at ss 0 C 0.45 V, +0.960 us at tt 0 C 0.45 V [A] | met on the schematic |

@@ -67,8 +67,14 @@ The pins of subcircuit `una_sram`, in order:
 | dout0..dout15 | out | read data, each driving 20 fF |
 | vdd, vss | supply | 0.45..0.55 V; n-wells on vdd, substrate on vss |
 
-Every input pin drives one buffer of at most 10 fF (the clock pin 7..8.6 fF, una_predec's
-three-stage clock buffer).
+clk, wr_en and each of a0..a3 drive one input inverter of una_predec (the clock pin 7..8.6 fF, the
+first stage of its three-stage clock buffer, design notes, fourth cut of the predecoder; the others'
+capacitance is not measured). Each of trim0..trim2 drives its bit's inverter and the NMOS half of
+its gate switch in una_hdbias.
+Each din pin drives three gate pairs of its column's una_wdrv: the input buffer (PMOS 0.84/0.5,
+NMOS 0.42/0.5), the gu inverter (0.42/0.5 each) and the din input of nand1 (PMOS 0.42/0.7, NMOS
+0.84/0.5). The din pins' capacitance is not measured, and the architecture's allotment of one
+buffer of at most 10 fF a pin is not claimed for them (signoff/pending, din_pin_load).
 
 ### 1.3 Timing
 
@@ -80,8 +86,8 @@ inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us 
 | setup of wr_en, a0..a3, din before clk rises | >= 1 us | the benches give 1.25 us; the generator runs from buffered wr_en, so it starts with the setup [R3] |
 | hold after clk falls | >= 1 us | inputs do not move while clk is high: there are no latches |
 | read access, clk rising to dout falling on a read of 0 | <= 2 us at ss 0 C 0.45 V (read_access) | 0.866 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 0.210 us at tt 0.5 V 27 C, 1.470 us at fs 0 C 0.45 V; no figure at ss 0 C 0.45 V (section 5) |
-| write time, clk rising to the written cell's Q/QB crossing | <= 1 us at ss 0 C 0.45 V (write_time) | 2.296 us at tt 0 C 0.45 V in the access bench [M]; in the pattern [A] 1.823 us at tt 0.5 V 27 C; missed (section 5) |
-| dout valid | from the access time until clk falls | dout returns to 1 in precharge (BL precharged high) |
+| write time, clk rising to the written cell's Q/QB crossing | <= 1 us at ss 0 C 0.45 V (write_time) | 2.296 us at tt 0 C 0.45 V in the access bench [M]; missed (section 5). The write times of the pattern and access benches are taken from the benches' start state, an operating point in which the generator's bias is not at its level, and may include the first writes after it, while that bias still rises: at tt 0.5 V 27 C the pattern's largest write, 1.823 us [A], is set by those first writes and is not the write time in use, which no bench measures with the generator settled (the pattern's 8-cycle cut started at 0 V, without the operating point, gives 0.82 us, doc/numerics.md; the march at that point 0.625 us [A]) |
+| dout valid | from the access time until clk falls | dout returns to 1 in precharge (BL precharged high), except at the slow-NMOS cold corner (fs 0 C 0.45 V), where after a write of 0 it can stay low until the next access: BL is not restored in that precharge (doc/design-notes.md) |
 
 ### 1.4 Operation
 
@@ -100,14 +106,23 @@ inputs come through 100 kohm with 50 ns edges, and the clock is 200 kHz (2.5 us 
   its always-on keeper slice holds hd_bias on its 6.3 pF reservoir. The standby current is bound at
   3 uA at ff 70 C 0.55 V (standby_current): 1.664 uA there, the worst of all-0, all-1 and
   checkerboard data [V] (section 5).
+- **Power-up:** the 6.3 pF reservoir behind hd_bias is charged by the keeper slice's nA currents,
+  so hd_bias does not reach its level within microseconds of the supply. A write made soon after
+  power-up runs with virGND outside 70..110 mV: the virgnd_write row holds only once hd_bias has
+  settled. The wait from power-up to the first write is not measured (no bench ramps the supply;
+  the benches start from an operating point, not from power-up; signoff/pending, power_up_wait).
 
 ## 2. Trim
 
-`make trim` picks, at 27 C and 0.5 V, the code whose hd_bias is nearest 87.5 mV for the point's
-process, then holds it over supply and temperature [R5]. The held codes of [A] (transistors), with
-the level at 27 C 0.5 V and the largest step between codes, are:
+`make trim` runs the trim deck (benches/trim_search.sp: the generator, the 16 columns' virGND rails
+and one whole column) at 27 C and 0.5 V for the point's process over the eight codes, and picks the
+code whose virGND is nearest 87.5 mV: virGND of the whole column 100 ns before the end of a write of
+1 in which all 16 columns write 1, from a cold generator (gen_en low until 1.25 us before the
+clock). It then holds that code over supply and temperature [R5]. This is not the settled, unloaded
+hd_bias, which the search does not measure. The held codes of [A] (transistors), with that virGND
+at 27 C 0.5 V and the largest step between codes, are:
 
-| process | held code | hd_bias at 27 C 0.5 V | largest step |
+| process | held code | virGND at 27 C 0.5 V, 100 ns before the end of a write with all 16 columns writing 1, cold generator | largest step |
 |---|---|---|---|
 | tt | 0 | 88.1 mV | 3.44 mV |
 | ss | 0 | 88.1 mV | 3.56 mV |
@@ -115,7 +130,7 @@ the level at 27 C 0.5 V and the largest step between codes, are:
 | sf | 0 | 85.5 mV | 2.67 mV |
 | fs | 3 | 87.5 mV | 3.95 mV |
 
-At four of the five processes the search picks code 0, an end of the range, whose level there lies
+At four of the five processes the search picks code 0, an end of the range, whose virGND there lies
 within 2 mV of the 87.5 mV aim (85.5..88.1 mV). virGND in a write with the untrimmed code 4 spans
 66.7..127.9 mV over the 20 points (virgnd_untrimmed [A]). virGND with the held code against
 temperature is plotted in section 7.3.
@@ -179,6 +194,13 @@ for model_read_access and model_typical, and [V] for standby_current (a value so
 table's first line says what was simulated. "no figure" is a point
 where the bench printed an error instead of a value: the reason is its first words; every such point
 and every miss is an open item in signoff/pending.
+
+The virgnd_write table gives the trim bench's figures and signoff's verdicts on them: virGND of
+the written column farthest from 90 mV, 100 ns before the write phase ends, over a lone 1 and
+0xFFFF written into an all-0 array and a lone 0 written over ones. At fs 0 C 0.45 V, where that is
+73.5 mV (met), the row fails in the pattern's writes (8 columns writing 1, the held code 3), so the
+row is inside its window at 5 of the 20 points, not 6, and stays pending; the pattern bench prints
+no virGND figure.
 
 <!-- tables: generated by python3 -m una datasheet-tables (do not edit by hand) -->
 
@@ -528,7 +550,8 @@ the pattern had failed writes or reads there](access_write.png)
 ### 7.3 virGND with the held code against temperature
 
 ![virGND in a write with the held trim code at each corner and supply against temperature,
-transistors, run [A]; the band is the specification's 70..110 mV](virgnd.png)
+transistors, run [A] (the trim bench's figure: a lone 1 and 0xFFFF into an all-0 array, a lone 0 over ones;
+at fs 0 C 0.45 V the pattern's writes fail the window, section 5); the band is the specification's 70..110 mV](virgnd.png)
 
 ### 7.4 Pass/fail map of the pattern
 
@@ -553,4 +576,4 @@ late or missing at ss 0 C and sf 0 C and gives no boost at fs 70 C 0.45 V, which
 there, leaves read_access and write_time without a figure at ss 0 C 0.45 V, and the model with no
 transistor figure to be held to at those points; at fs 0 C 0.45 V the access bench's read after the cold
 write starts with BL not restored; the write time misses 1 us; virGND leaves its window at the hot
-corners; una_predec and una_hdbias are not drawn.
+corners and, in the pattern's writes, at fs 0 C 0.45 V; una_predec and una_hdbias are not drawn.

@@ -2,7 +2,7 @@
 
 The findings R1..R9 of the design review of the plan (round 1), each with the test or run that covers
 it in this project and its status: covered (the test exists and runs in CI), partly (what is missing),
-not yet (why). The later cases (1..5, R10..R14) are in doc/design_review.rst.
+not yet (why). The later cases (1..9, R10..R14) are in doc/design_review.rst.
 
 | finding | what covers it here | status |
 |---|---|---|
