@@ -53,7 +53,7 @@ signoff/una_sram.toml`) on a clean clone of commit 9146564 with an empty HOME, 2
 column, C only; una_predec, una_hdbias and, in the butterfly, una_bitcell as **schematics**);
 **[P]** the predecoder's block bench (benches/predec.sp, schematic array) on the same una_predec,
 `signoff sim signoff/una_sram.toml predec` at the points named (doc/design-notes.md);
-**[C]** the crossing runs of doc/crossings.md; **[M]** the model bench at the 20 points of
+**[X]** the crossing runs of doc/crossings.md; **[M]** the model bench at the 20 points of
 model_read_access, `signoff sim signoff/una_sram.toml model --corner tt,ss,ff,sf,fs` (2026-12-24,
 on the circuits of [A]; doc/datasheet.md, section 6); **[V]** single benches rerun with the start
 state held by B-sources in the operating point in place of .ic (2026-12-24 06:36, `signoff sim
@@ -63,7 +63,9 @@ commit 7da89c0 (the circuits of [A], the benches of [V], the model of [M]) with 
 2026-12-24 06:51..07:52: exit 0 after 3634 s (60 min 34 s), both configurations SIGNOFF OPEN, the
 planted faults caught (the model's by model_typical); its figures agree with [A], [M] and [V]
 except where said; **[C]** the same on commit e47be9b (the march first of the project's rows),
-2026-12-24 07:53..08:45: exit 0 after 3112 s (51 min 52 s), both SIGNOFF OPEN, faults caught. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
+2026-12-24 07:53..08:45: exit 0 after 3112 s (51 min 52 s), both SIGNOFF OPEN, faults caught; **[D]**
+the same on commit 3b13145 (the circuits and benches of [C]; netlist comments and documents),
+2026-12-24 20:56..22:13: exit 0 after 4613 s (76 min 53 s), both SIGNOFF OPEN, faults caught. Only SIGNOFF PASS is signed off: [A] ends in SIGNOFF
 OPEN for both configurations (exit 0), every miss in signoff/pending. In signoff/una_column.toml
 signoff fails the column's rows while una_predec and una_hdbias have no layout; the table gives
 each row's own figure on that netlist.
@@ -97,7 +99,8 @@ sf 0 C and fs 70 C (the WL is not open at that instant). The predecoder's own fi
 are in doc/design-notes.md ([P]).
 
 The whole [A] took 91 min 23 s of wall time on 8 cores; [B] 60 min 34 s; [C], the current
-benches and row order, 51 min 52 s, under the 60 minutes asked (doc/runtimes.md).
+benches and row order, 51 min 52 s; [D], the same circuits and benches, 76 min 53 s: the 60 minutes
+asked are not held (signoff/pending, ci_runtime; doc/runtimes.md).
 
 ![Butterfly curves, tt 0 C 0.45 V, 40 seeds (`make butterfly` of 2026-12-24 02:23 on the circuits of run [A]; its plot step run by hand, as the sim step exits 1 on the write-margin miss)](doc/butterfly.png)
 

@@ -41,7 +41,7 @@ first 40 minutes): 91 min 23 s (5483 s). The column's sign-off took 870 s of spe
 the macro's spec check 5477 s: signoff runs the benches one after another (pattern, butterfly,
 trim, column, hdbias, access, assist, standby, march), so each bench's last long runs leave cores
 idle, and the standby bench ran into its 30-minute guard. Over the 60 minutes asked
-(signoff/pending, ci_runtime, in that run; met since by run [C], below).
+(signoff/pending, ci_runtime: met in run [C], missed again in run [D], both below).
 
 ## The model bench (run [M], 2026-12-24 05:34..05:58, five runs at once beside two others)
 
@@ -265,3 +265,20 @@ now the first of the project's rows, which is to start it at about 07:35. Not me
 `.ci/run` on a clean clone of commit e47be9b (the march first of the project's rows) with an empty
 HOME, 2026-12-24 07:53..08:45, 8 cores, nothing else on the machine: exit 0 after 3112 s, under the
 60 minutes asked. The macro's spec check took 3016 s (3542 s in [B]) and the fault check 89 s.
+
+## The CI run [D] (README.md): 76 min 53 s
+
+`.ci/run` on a clean clone of commit 3b13145 with an empty HOME, 2026-12-24 20:56:46..22:13:39, 8
+cores, nothing else of the project's on the machine: exit 0 after 4613 s, both configurations
+SIGNOFF OPEN, the planted faults caught (una_sram 1 of 1, una_column 2 of 2). Its circuits and
+benches are those of [C]: 3b13145 changes netlist comments and documents only. The macro's spec
+check took 4457 s (3016 s in [C]) and the fault check, the same model runs as in [C], 145 s (89 s in
+[C]); the column's spec check 248 s. When each bench's runs went (first and last file of its run
+folders): pattern 20:56..22:05 (the 20 corner points by 21:41, each 9..22 minutes; the typical point
+21:45..21:59, 0.40 V 21:52..22:05), access 21:27..21:28, butterfly 21:27..21:40, trim 21:39..21:48,
+standby 21:45..21:49, model 21:45..22:00, assist 21:52, hdbias 21:53..21:54, column 21:54..21:58,
+march 21:54..22:11, then the fault check. The march's one run started at 21:54 with the project's
+rows and ran alone for its last six minutes. The fault check, the same fixed work in both runs, run
+after the spec check, took 1.6 times as long as in [C]; the cause of the spread between [C] and [D]
+is not found. The 60 minutes are not held (signoff/pending,
+ci_runtime).
