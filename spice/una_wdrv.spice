@@ -11,9 +11,10 @@
 * Ports: din wph wph_b gen_en bl virgnd hd_bias hd_gate vdd vss.
 * Junctions: ad = as = W * 0.29 um, pd = ps = 2 * (W + 0.29 um).
 .subckt una_wdrv din wph wph_b gen_en bl virgnd hd_bias hd_gate vdd vss
-* Input buffer of the din pin. The pin also drives the gu inverter and nand1's din input below, three
-* gate pairs in all (buffer 0.84/0.5 and 0.42/0.5, gu 0.42/0.5 each, nand1 0.42/0.7 and 0.84/0.5): more
-* than one buffer, and not measured against the architecture's 10 fF a pin (signoff/pending).
+* Input buffer of the din pin, near minimum (PMOS 2x the NMOS, L = 0.5) to keep the pin's load small.
+* The pin also drives the gu inverter and nand1's din input below, three gate pairs in all (buffer
+* 0.84/0.5 and 0.42/0.5, gu 0.42/0.5 each, nand1 0.42/0.7 and 0.84/0.5): more than one buffer, and not
+* measured against the architecture's 10 fF a pin (signoff/pending).
 xbip din_b din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbin din_b din vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gu, the BL pull-up's gate: an inverter of din whose NMOS source is wph_b. din = 1: gu = wph_b (vdd
